@@ -1,0 +1,81 @@
+# ------------------------------------------------------------------------------
+# Makefile: Tsuru column builds, benches and tests
+# ------------------------------------------------------------------------------
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/tsuru.toml
+CORNER  ?= tt
+
+RTL     := rtl/cds_sequencer.sv benches/logic/column_logic.sv
+LOGIC   := build/rtl/column_logic build/rtl/column_logic_settle build/rtl/column_logic_ramp
+
+SETTLE_TICKS := -Pcolumn_logic.ROW_TICKS=170 -Pcolumn_logic.SHS_OPEN=80 \
+                -Pcolumn_logic.RST_RISE=82 -Pcolumn_logic.RST_FALL=93 \
+                -Pcolumn_logic.SHR_OPEN=162
+
+.PHONY: all rtl column ramp psrr noise settle gain stress loops mismatch test clean
+
+all: rtl
+
+# ------------------------------------------------------------------------------
+# Sequencer for d_cosim
+# ------------------------------------------------------------------------------
+
+rtl: $(LOGIC)
+
+build/rtl/column_logic: $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $(RTL)
+
+build/rtl/column_logic_settle: $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 $(SETTLE_TICKS) -o $@ $(RTL)
+
+build/rtl/column_logic_ramp: $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Pcolumn_logic.ROWS=1 -o $@ $(RTL)
+
+# ------------------------------------------------------------------------------
+# Benches at one corner
+# ------------------------------------------------------------------------------
+
+column ramp psrr noise settle stress: rtl
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+gain: rtl
+	$(SIGNOFF) sim $(CONFIG) gain --corner $(CORNER) --samples 0
+
+loops:
+	$(SIGNOFF) sim $(CONFIG) loop_col --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) loop_buf --corner $(CORNER)
+
+# 300 mismatch samples of gain and offset at every corner. The log is
+# written by this target and committed as the record, failures included.
+MISMATCH_LOG := doc/mismatch.log
+
+mismatch: rtl
+	@echo "# written by make mismatch: signoff sim gain, 300 samples a corner" > $(MISMATCH_LOG)
+	@for corner in tt ss_hot ss_cold ff_cold; do \
+	    $(SIGNOFF) sim $(CONFIG) gain --corner $$corner --samples 300 2>&1 | tee -a $(MISMATCH_LOG); \
+	done
+
+# ------------------------------------------------------------------------------
+# What CI runs
+# ------------------------------------------------------------------------------
+
+# Unit tests, then every configuration whole, the CPU record and the open
+# items. A FAIL or ERROR verdict ends the run with signoff's own status.
+test: rtl
+	$(PYTHON) -m pytest -q tests
+	@status=0; \
+	for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    $(SIGNOFF) run $$config || status=$$?; \
+	done; \
+	$(PYTHON) -m tsuru.cpu_record build/signoff || status=1; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

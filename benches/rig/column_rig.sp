@@ -1,0 +1,135 @@
+* ------------------------------------------------------------------------------
+* column_rig.sp: supplies, sequencer, row drivers and photodiodes
+* ------------------------------------------------------------------------------
+* The including deck sets tramp, tinit, tstart, tpulse, tpulse_len, ripple,
+* tripple (its start), ripple_phase, row_ripple, the photocurrents (from senseK to gnd) and the
+* d_cosim model named sequencer.
+
+.include spice/sh_channel.sp
+.include spice/column.sp
+
+* ------------------------------------------------------------------------------
+* Supplies and references
+* ------------------------------------------------------------------------------
+
+Vavdd   avdd_s  gnd    pwl(0 0 {tramp} {vdd})
+Vripple avdd_r  avdd_s sin(0 {ripple} 100k {tripple} 0 {ripple_phase})
+Ravdd   avdd_r  avdd   1
+Vvddl   vddl_s  gnd    pwl(0 0 {tramp} {vddl})
+Rvddl   vddl_s  vddl   1
+Vdrive  vdrive  gnd    pwl(0 0 {tramp} {vddl})
+Vrow    vrow_s  gnd    {vdd}
+Vrowrip vrow    vrow_s sin(0 {row_ripple} 100k {tripple} 0 {ripple_phase})
+
+* VRST and IBIAS are the sensor's clean references. VRST stands before AVDD
+* ramps, so every sense node starts reverse-biased, because the kit's n+
+* diode stalls the transient near zero bias.
+Vref    vrst_s  gnd    1.40
+Rref    vrst_s  vrst   200
+Ibias   avdd    ibias  pwl(0 0 {tramp} 5u)
+
+* ------------------------------------------------------------------------------
+* Sequencer
+* ------------------------------------------------------------------------------
+* The clock runs at 20 MHz. rst_n holds the sequencer in reset until
+* tstart and again from tpulse for tpulse_len, and init holds every reset
+* line high until tinit.
+
+Vclock  clock_a gnd pulse(0 {vddl} 25n 1n 1n 24n 50n)
+Vrstn   rstn_a  gnd pwl(0 0 {tstart} 0 {tstart+1n} {vddl} {tpulse} {vddl} {tpulse+1n} 0
++                       {tpulse+tpulse_len} 0 {tpulse+tpulse_len+1n} {vddl})
+Vinit   init_a  gnd pwl(0 {vddl} {tinit} {vddl} {tinit+1n} 0)
+Ain     [clock_a rstn_a init_a] [clock rstn init] to_logic
+.model to_logic adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=10p fall_delay=10p
+
+Alogic  [clock rstn init] [dshs dshr dhold dsel15 dsel14 dsel13 dsel12 dsel11 dsel10 dsel9 dsel8 dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0 drst15 drst14 drst13 drst12 drst11 drst10 drst9 drst8 drst7 drst6 drst5 drst4 drst3 drst2 drst1 drst0] sequencer
+
+* phases through the kit's buffers on the logic supply
+Aphase  [dshs dshr] [shs_d shr_d] to_phase
+.model to_phase dac_bridge out_low=0 out_high={vddl} t_rise=0.2n t_fall=0.2n
+Xbufs   shs shs_d vdrive gnd sg13g2_buf_2
+Xbufr   shr shr_d vdrive gnd sg13g2_buf_2
+
+* ------------------------------------------------------------------------------
+* Row drivers
+* ------------------------------------------------------------------------------
+* A clean row supply at the corner's voltage, through 2 kOhm and 0.5 pF of
+* row line.
+
+.subckt row_line logic line supply
+Alevel  [logic] [level] to_level
+.model to_level dac_bridge out_low=0 out_high=1 t_rise=2n t_fall=2n
+Bdrive  drive 0 v=v(level)*v(supply)
+Rline   drive line 2k
+Cline   line 0 0.5p
+.ends row_line
+
+Xrowsel0  dsel0  sel0  vrow row_line
+Xrowrst0  drst0  rst0  vrow row_line
+Xrowsel1  dsel1  sel1  vrow row_line
+Xrowrst1  drst1  rst1  vrow row_line
+Xrowsel2  dsel2  sel2  vrow row_line
+Xrowrst2  drst2  rst2  vrow row_line
+Xrowsel3  dsel3  sel3  vrow row_line
+Xrowrst3  drst3  rst3  vrow row_line
+Xrowsel4  dsel4  sel4  vrow row_line
+Xrowrst4  drst4  rst4  vrow row_line
+Xrowsel5  dsel5  sel5  vrow row_line
+Xrowrst5  drst5  rst5  vrow row_line
+Xrowsel6  dsel6  sel6  vrow row_line
+Xrowrst6  drst6  rst6  vrow row_line
+Xrowsel7  dsel7  sel7  vrow row_line
+Xrowrst7  drst7  rst7  vrow row_line
+Xrowsel8  dsel8  sel8  vrow row_line
+Xrowrst8  drst8  rst8  vrow row_line
+Xrowsel9  dsel9  sel9  vrow row_line
+Xrowrst9  drst9  rst9  vrow row_line
+Xrowsel10 dsel10 sel10 vrow row_line
+Xrowrst10 drst10 rst10 vrow row_line
+Xrowsel11 dsel11 sel11 vrow row_line
+Xrowrst11 drst11 rst11 vrow row_line
+Xrowsel12 dsel12 sel12 vrow row_line
+Xrowrst12 drst12 rst12 vrow row_line
+Xrowsel13 dsel13 sel13 vrow row_line
+Xrowrst13 drst13 rst13 vrow row_line
+Xrowsel14 dsel14 sel14 vrow row_line
+Xrowrst14 drst14 rst14 vrow row_line
+Xrowsel15 dsel15 sel15 vrow row_line
+Xrowrst15 drst15 rst15 vrow row_line
+
+* ------------------------------------------------------------------------------
+* Photodiodes
+* ------------------------------------------------------------------------------
+* n+ diode of about 30 fF, cathode on the sense node
+
+Xdiode0  gnd sense0  dantenna w=5.6u l=5.6u
+Xdiode1  gnd sense1  dantenna w=5.6u l=5.6u
+Xdiode2  gnd sense2  dantenna w=5.6u l=5.6u
+Xdiode3  gnd sense3  dantenna w=5.6u l=5.6u
+Xdiode4  gnd sense4  dantenna w=5.6u l=5.6u
+Xdiode5  gnd sense5  dantenna w=5.6u l=5.6u
+Xdiode6  gnd sense6  dantenna w=5.6u l=5.6u
+Xdiode7  gnd sense7  dantenna w=5.6u l=5.6u
+Xdiode8  gnd sense8  dantenna w=5.6u l=5.6u
+Xdiode9  gnd sense9  dantenna w=5.6u l=5.6u
+Xdiode10 gnd sense10 dantenna w=5.6u l=5.6u
+Xdiode11 gnd sense11 dantenna w=5.6u l=5.6u
+Xdiode12 gnd sense12 dantenna w=5.6u l=5.6u
+Xdiode13 gnd sense13 dantenna w=5.6u l=5.6u
+Xdiode14 gnd sense14 dantenna w=5.6u l=5.6u
+Xdiode15 gnd sense15 dantenna w=5.6u l=5.6u
+
+* ------------------------------------------------------------------------------
+* Column and next-stage loads
+* ------------------------------------------------------------------------------
+
+Xcolumn sense0 sense1 sense2 sense3 sense4 sense5 sense6 sense7 sense8 sense9 sense10 sense11 sense12 sense13 sense14 sense15
++ rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7 rst8 rst9 rst10 rst11 rst12 rst13 rst14 rst15
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ vrst ibias shs shr outs outr vddl avdd gnd column
+
+Xloads  outs gnd cap_cmim w=18.26u l=18.26u
+Xloadr  outr gnd cap_cmim w=18.26u l=18.26u
+
+
+.options method=gear reltol=1e-4

@@ -1,0 +1,140 @@
+===============================================
+Tsuru active-column readout: datasheet
+===============================================
+
+1 Design
+========
+
+Tsuru reads one column of a 3.3 V line-scan image sensor on IHP SG13G2.
+Each pixel holds the PMOS input half of a unity-gain amplifier, an NMOS
+reset to VRST and an NMOS row select. The column foot completes the
+amplifier as a two-stage Miller amplifier whose NMOS source follower drives
+the 2 pF column line and feeds back to the foot's own PMOS half. The column
+gain is set by loop gain (above 73 dB at every corner), so the spread of
+pixel source-follower gain that limits a 3T pixel does not appear.
+
+A pseudo-differential sample-and-hold samples the signal level and then the
+reset level of each row onto two 1 pF MIM capacitors through bootstrapped
+NMOS switches, and two unity-gain buffers drive the next stage. The CDS
+output is OUTR minus OUTS. A 1.2 V sequencer orders the phases, and each
+channel has its own level shifter to AVDD.
+
+1.1 Changes from the 0.35 um original
+-------------------------------------
+
+The design follows the p-channel voltage-amplifier pixel with an n-channel
+reset of "Advanced output chains for CMOS image sensors based on an active
+column sensor approach: a detailed comparison" (Sensors and Actuators A,
+2004), section 2. It differs in four ways.
+
+- Thick-oxide (sg13_hv) devices are used throughout the analog path, so the
+  3.0 to 3.6 V supply leaves headroom for a 1.2 V sense-node range with the
+  input pair, the follower and the bootstrapped gate stacked on it.
+- A correlated double sampling stage is added, so the column amplifier's
+  own offset and the pixel reset level cancel.
+- The sampling switches are bootstrapped to a constant gate-source voltage,
+  so the on-resistance stays low and the charge injection nearly equal over
+  the input range.
+- The loop is compensated against a full-height column: the pixels' drain
+  bus is the high-impedance node, and the Miller capacitor is sized with
+  that bus and the 2 pF line on the output.
+
+2 Ports
+=======
+
+The column subcircuit (spice/column.sp) has the ports below.
+
+============================  =========  ==========================================
+Port                          Direction  Function
+============================  =========  ==========================================
+sense0 .. sense15             analog     pixel sense nodes, one photodiode each
+rst0 .. rst15                 input      reset gates, driven to AVDD by the row drivers
+sel0 .. sel15                 input      row selects, driven to AVDD by the row drivers
+vrst                          input      reset level, 1.40 V at most
+ibias                         input      bias current, 5 uA into the pin
+shs, shr                      input      1.2 V sample phases from the sequencer
+outs, outr                    output     held signal and reset levels
+vddl                          supply     1.2 V logic supply
+avdd                          supply     3.0 to 3.6 V analog supply
+gnd                           supply     ground
+============================  =========  ==========================================
+
+2.1 Block ports that differ from the plan
+-----------------------------------------
+
+Three block port lists grew while the first cut was designed. The column's
+own ports are unchanged.
+
+- col_amp has fb, the gate of the feedback PMOS, so that the loop can be
+  broken by a Tian probe and the feedback can be taken at the far end of the
+  column line. The column ties fb to col.
+- bias has vwell, a copy of AVDD through about 1.65 MOhm and 10 pF (a corner
+  near 10 kHz), and col_amp has the matching input. The n-wells of every
+  pixel input and of the feedback PMOS sit on it, because with the wells on
+  AVDD about 5 percent of the supply ripple reached the floating sense node.
+- pixel calls its well port nwell instead of avdd, since it ties nothing but
+  the input device's n-well.
+
+3 Operating conditions
+======================
+
+The sign-off corners are listed below. Passive corners follow the
+transistors.
+
+=========  =======  ========  ======  =====
+Corner     Process  AVDD (V)  T (C)   VDDL
+=========  =======  ========  ======  =====
+tt         tt       3.3       27      1.2
+ss_hot     ss       3.0       105     1.08
+ss_cold    ss       3.0       -40     1.08
+ff_cold    ff       3.6       -40     1.32
+=========  =======  ========  ======  =====
+
+The kit rates HV gates at 3.3 V, while the supply reaches 3.6 V. Devices
+that see the full supply therefore use L of at least 0.6 um (NMOS) and 0.5 um
+(PMOS), and the excursion to 3.6 V (9 percent) is accepted on that basis.
+The rejection run at ff_cold peaks at 3.65 V with its ripple, and the stress
+figure is judged without ripple.
+
+The sequencer runs at 20 MHz, 50 ticks to a 2.5 us row: SHS closes at tick
+0 and opens at 20, RST is high from tick 22 to 33, SHR closes at 22 and
+opens at 42, and the next stage reads OUTR minus OUTS from tick 42 to 50.
+
+4 Results
+=========
+
+RESULTS_SECTION
+
+5 Behaviour to note
+===================
+
+5.1 Selection kick
+------------------
+
+While a pixel is not selected its input device conducts with a floating
+drain, so its gate is coupled to ctail by the whole channel. When its row is
+selected, ctail moves from the previous row's reset level to this pixel's
+level, and the sense node follows by about 0.17 of that step (0.2 V for a
+full-scale pixel, seen in the settling bench at tt). The readout is judged
+from the sense node on, so the frame figures include it, but a pixel
+integrated to 0.15 V reads near -0.05 V and clips. The usable photodiode
+swing is therefore about 15 percent smaller than 1.2 V, and the pixel's
+conversion gain carries the same factor.
+
+5.2 Fold-back beyond full scale
+-------------------------------
+
+Photocurrent flows between RST falling and the reset sample, so the
+effective exposure is 0.45 us shorter than the frame. A pixel exposed about
+five times beyond full scale with a 40 us frame discharges so far during
+those 0.45 us that its CDS output falls back toward black, as in any 3T
+pixel read signal-first. An anti-eclipse clamp is the first mode to add.
+
+5.3 Sense node and supply ripple
+--------------------------------
+
+The floating sense node keeps the ripple it held at its last RST fall. The
+CDS error of a row therefore depends on the ripple phase at that earlier
+reset as well as on the sampling phase. The rejection bench moves the
+previous reset by an eighth of the ripple period against the sampling
+phases, so both phases are swept.

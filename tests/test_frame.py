@@ -1,0 +1,121 @@
+import numpy as np
+import pytest
+
+from tests.helpers import frame_phases, write_table
+from tsuru import frame
+from tsuru.waves import MeasureError
+
+START = 1e-6
+ROWS = 4
+
+
+def rows_run(gain=0.99, droop=0.05, offset=2e-3, rows=ROWS):
+    """Pixels that drop at a known rate, read by an ideal CDS of known gain."""
+    time = np.arange(0, START + rows * 2.5e-6 + 0.5e-6, 2e-9)
+    shs, shr = frame_phases(time, START, rows)
+    senses, outr, outs = [], np.zeros_like(time), np.zeros_like(time)
+    swings = []
+    for k in range(rows):
+        t_signal = START + k * 2.5e-6 + 1.0e-6
+        t_reset = t_signal + 1.1e-6
+        level = 1.35 - 0.25 * (k + 1)
+        sense = np.where(time < t_signal + 0.1e-6, level, 1.35 - droop * 1e6 * (time - t_signal - 0.1e-6))
+        senses.append(sense)
+        swing = np.interp(t_reset, time, sense) - level
+        swings.append(swing)
+        window = (time >= t_reset) & (time < t_reset + 0.4e-6)
+        outr[window] = 1.0 + gain * swing + offset
+        outs[window] = 1.0
+    return time, shs, shr, outr, outs, senses, swings
+
+
+def test_swing_and_error_of_known_rows():
+    time, shs, shr, outr, outs, senses, swings = rows_run()
+    results = frame.row_results(time, shs, shr, outr, outs, senses, START)
+    assert [r["swing"] for r in results] == pytest.approx(swings, abs=1e-4)
+    # droop before the reset sample is part of the swing
+    assert results[0]["swing"] == pytest.approx(1.35 - 0.05 - 1.10, abs=1e-3)
+    for r, swing in zip(results, swings):
+        assert r["error"] == pytest.approx(-0.01 * swing + 2e-3, abs=1e-4)
+    worst = max(abs(-0.01 * s + 2e-3) for s in swings)
+    assert frame.frame_error_pct(results) == pytest.approx(100 * worst / 1.2, rel=0.02)
+
+
+def test_swapped_outputs_change_sign():
+    time, shs, shr, outr, outs, senses, swings = rows_run(gain=1.0, offset=0.0)
+    results = frame.row_results(time, shs, shr, outs, outr, senses, START)
+    assert results[0]["cds"] == pytest.approx(-swings[0], abs=1e-4)
+    assert frame.frame_error_pct(results) > 100 * 1.9 * min(swings) / 1.2
+
+
+def test_worst_row_in_either_order():
+    time, shs, shr, outr, outs, senses, _ = rows_run(gain=1.0, offset=0.0)
+    results = frame.row_results(time, shs, shr, outr, outs, senses, START)
+    results[1]["error"], results[2]["error"] = 0.006, -0.012
+    assert frame.frame_error_pct(results) == pytest.approx(1.0)
+    results[1]["error"], results[2]["error"] = -0.012, 0.006
+    assert frame.frame_error_pct(results) == pytest.approx(1.0)
+
+
+def test_missing_row_fails():
+    time, shs, shr, outr, outs, senses, _ = rows_run(rows=3)
+    with pytest.raises(MeasureError):
+        frame.row_results(time, shs, shr, outr, outs, senses + [senses[0]], START)
+
+
+def test_reset_sample_too_late_fails():
+    time, shs, shr, outr, outs, senses, _ = rows_run()
+    late = np.interp(time - 0.3e-6, time, shr)
+    with pytest.raises(MeasureError):
+        frame.row_results(time, shs, late, outr, outs, senses, START)
+
+
+def test_dark_bright_step_sign():
+    results = [{"swing": 0.1}, {"swing": 1.1}, {"swing": 0.05}, {"swing": 1.0}]
+    assert frame.dark_bright_step(results, [1.35, 1.34, 1.35, 1.34]) == pytest.approx(-0.01)
+    assert frame.dark_bright_step(results, [1.34, 1.35, 1.34, 1.35]) == pytest.approx(0.01)
+    with pytest.raises(MeasureError):
+        frame.dark_bright_step(results[:1], [1.35])
+
+
+def test_mean_power_of_known_supplies():
+    time = np.linspace(0, 10e-6, 1001)
+    supplies = [(np.full_like(time, 3.3), np.full_like(time, -30e-6)),
+                (np.full_like(time, 1.2), np.where(time < 5e-6, -10e-6, 0.0))]
+    assert frame.mean_power(time, supplies, 0, 10e-6) == pytest.approx(99e-6 + 6e-6, rel=1e-3)
+    assert frame.mean_power(time, supplies, 6e-6, 10e-6) == pytest.approx(99e-6, rel=1e-3)
+    with pytest.raises(MeasureError):
+        frame.mean_power(time, supplies, 5e-6, 20e-6)
+
+
+def test_settle_time_of_known_step():
+    time = np.linspace(0, 10e-6, 10001)
+    target = np.full_like(time, 1.4)
+    col = 1.4 * (1 - np.exp(-time / 1e-6))
+    t = frame.settle_time(time, col, target, 0.01, 9e-6)
+    assert t == pytest.approx(1e-6 * np.log(140), rel=2e-3)
+    with pytest.raises(MeasureError):
+        frame.settle_time(time, col, target, 0.01, 2e-6)
+
+
+def test_main_reads_files_and_fails_on_garbage(tmp_path, capsys):
+    rows = 16
+    time, shs, shr, outr, outs, senses, _ = rows_run(gain=1.0, offset=1e-3, rows=rows)
+    col = np.minimum(1.4, time * 1e6)
+    vrst = np.full_like(time, 1.4)
+    senses = [s.copy() for s in senses]
+    write_table(tmp_path / "frame.txt", time, shs, shr, outr, outs, col, vrst, *senses)
+    write_table(tmp_path / "power.txt", time, np.full_like(time, 3.3), np.full_like(time, -100e-6),
+                np.full_like(time, 1.2), np.zeros_like(time))
+    status = frame.main([str(tmp_path), "--start", str(START), "--init", "3e-6"])
+    out = capsys.readouterr().out
+    assert status == 0, out
+    printed = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert float(printed["power_uw"]) == pytest.approx(330, rel=1e-3)
+    assert float(printed["frame_err_pct"]) == pytest.approx(100 * 1e-3 / 1.2, rel=0.1)
+    assert float(printed["powerup_us"]) == pytest.approx(1.39, abs=0.01)
+
+    (tmp_path / "power.txt").write_text("1 2 3\n4 five 6\n")
+    assert frame.main([str(tmp_path), "--start", str(START), "--init", "3e-6"]) == 1
+    (tmp_path / "power.txt").unlink()
+    assert frame.main([str(tmp_path), "--start", str(START), "--init", "3e-6"]) == 1

@@ -1,0 +1,52 @@
+import math
+
+import numpy as np
+import pytest
+
+from tests.helpers import write_table
+from tsuru import noise
+from tsuru.waves import MeasureError
+
+
+def test_white_noise_through_cds_weight():
+    frequency = np.logspace(0, 9, 20001)
+    density = np.full_like(frequency, 10e-9)
+    power = noise.integrate(frequency, density, noise.CDS_DELAY)
+    # the weight averages 2 over a wide band
+    assert power == pytest.approx(2 * (10e-9) ** 2 * 1e9, rel=0.01)
+
+
+def test_weighted_band_below_the_first_null():
+    # over 0 to 1/(2T) the weight integrates to 1/T - (2/(2 pi T)) sin(pi)... = 1/T
+    delay = noise.CDS_DELAY
+    frequency = np.array([0.0, 0.5 / delay])
+    power = noise.integrate(frequency, np.ones(2), delay)
+    assert power == pytest.approx(1 / delay, rel=1e-9)
+
+
+def test_cds_weight_nulls_and_peaks():
+    delay = noise.CDS_DELAY
+    assert noise.cds_weight(np.array([1 / delay]))[0] == pytest.approx(0, abs=1e-12)
+    assert noise.cds_weight(np.array([0.5 / delay]))[0] == pytest.approx(4)
+
+
+def test_ktc_at_105_c():
+    assert math.sqrt(noise.ktc(1e-12, 105)) == pytest.approx(72.2e-6, rel=0.01)
+
+
+def test_main_adds_parts(tmp_path, capsys, monkeypatch):
+    frequency = np.logspace(0, 8, 4001)
+    write_table(tmp_path / "noise_track.txt", frequency, np.zeros_like(frequency))
+    write_table(tmp_path / "noise_buffer.txt", frequency, np.full_like(frequency, 10e-9))
+    monkeypatch.setenv("SIGNOFF_TEMP", "105")
+    assert noise.main([str(tmp_path)]) == 0
+    printed = dict(l.split(" = ") for l in capsys.readouterr().out.splitlines() if " = " in l)
+    expected = math.sqrt(2 * (10e-9) ** 2 * 1e8 + 2 * noise.ktc(1e-12, 105))
+    assert float(printed["vin_est_uv"]) == pytest.approx(expected * 1e6, rel=0.01)
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    assert noise.main([str(tmp_path)]) == 1
+
+
+def test_unsorted_frequencies_fail():
+    with pytest.raises(MeasureError):
+        noise.integrate(np.array([1.0, 3.0, 2.0]), np.ones(3))

@@ -1,0 +1,164 @@
+# -----------------------------------------------------------------------------
+# frame.py: row swings, CDS outputs and power of a frame
+# -----------------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from tsuru.waves import MeasureError, crossings, print_figure, read_table, value_at
+
+FULL_SCALE = 1.2
+READ_DELAY = 0.35e-6
+ROWS = 16
+
+
+def phase_falls(time, phase):
+    """Falling edges of a logic phase at half its swing."""
+    low, high = float(np.min(phase)), float(np.max(phase))
+    if high - low < 0.5:
+        raise MeasureError("phase signal never switches")
+    return crossings(time, phase, 0.5 * (low + high), -1)
+
+
+def phase_rises(time, phase):
+    low, high = float(np.min(phase)), float(np.max(phase))
+    if high - low < 0.5:
+        raise MeasureError("phase signal never switches")
+    return crossings(time, phase, 0.5 * (low + high), 1)
+
+
+def sample_instants(time, shs, shr, start, rows=ROWS):
+    """Signal and reset sample instants of `rows` rows read from `start` on.
+
+    A sample is taken when its phase opens (falls). The reset sample of a
+    row must follow its signal sample by 1.0 to 1.2 us.
+    """
+    signal = phase_falls(time, shs)
+    reset = phase_falls(time, shr)
+    signal = signal[signal > start][:rows]
+    reset = reset[reset > start][:rows]
+    if len(signal) < rows or len(reset) < rows:
+        raise MeasureError(f"{len(signal)} signal and {len(reset)} reset samples, {rows} wanted")
+    gap = reset - signal
+    if np.any(gap < 1.0e-6) or np.any(gap > 1.2e-6):
+        raise MeasureError("reset sample not 1.0 to 1.2 us after its signal sample")
+    return signal, reset
+
+
+def row_results(time, shs, shr, outr, outs, senses, start, read_delay=READ_DELAY):
+    """Swing, CDS output and error of each row, in volts.
+
+    The swing of row k is v(sense k) at its reset sample minus v(sense k)
+    at its signal sample; the CDS output is OUTR - OUTS read_delay after
+    the reset sample.
+    """
+    rows = len(senses)
+    signal, reset = sample_instants(time, shs, shr, start, rows)
+    results = []
+    for k, sense in enumerate(senses):
+        swing = value_at(time, sense, reset[k]) - value_at(time, sense, signal[k])
+        read = reset[k] + read_delay
+        cds = value_at(time, outr, read) - value_at(time, outs, read)
+        results.append({"row": k, "swing": swing, "cds": cds, "error": cds - swing,
+                        "signal_at": signal[k], "reset_at": reset[k]})
+    return results
+
+
+def reset_levels(time, senses, results, release_before=0.45e-6):
+    """Sense node level at each RST fall, with the photocurrent droop removed.
+
+    The level is extrapolated back to the release from two points after it,
+    because a lit pixel keeps discharging between RST falling and its reset
+    sample.
+    """
+    levels = []
+    for r, sense in zip(results, senses):
+        release = r["reset_at"] - release_before
+        t1, t2 = release + 0.1e-6, release + 0.4e-6
+        v1, v2 = value_at(time, sense, t1), value_at(time, sense, t2)
+        levels.append(v1 - (v2 - v1) * (t1 - release) / (t2 - t1))
+    return levels
+
+
+def dark_bright_step(results, levels, dark=0.3, bright=0.9):
+    """Mean reset level after bright rows minus that after dark rows (V)."""
+    after_dark = [v for r, v in zip(results, levels) if r["swing"] < dark]
+    after_bright = [v for r, v in zip(results, levels) if r["swing"] > bright]
+    if not after_dark or not after_bright:
+        raise MeasureError("the frame needs both dark and bright rows")
+    return float(np.mean(after_bright) - np.mean(after_dark))
+
+
+def frame_error_pct(results, full_scale=FULL_SCALE):
+    if not results:
+        raise MeasureError("no rows")
+    return 100.0 * max(abs(r["error"]) for r in results) / full_scale
+
+
+def mean_power(time, supplies, start, stop):
+    """Mean power (W) drawn from (voltage, current) pairs over [start, stop].
+
+    Currents are ngspice source branch currents, negative while a source
+    delivers.
+    """
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise MeasureError("power window outside the run")
+    window = (time >= start) & (time <= stop)
+    t = np.concatenate(([start], time[window], [stop]))
+    total = np.zeros_like(t)
+    for voltage, current in supplies:
+        v = np.interp(t, time, voltage)
+        i = np.interp(t, time, current)
+        total += -v * i
+    return float(np.trapezoid(total, t) / (stop - start))
+
+
+def settle_time(time, wave, target, band, stop):
+    """Last instant before `stop` at which `wave` is outside target +/- band."""
+    window = time <= stop
+    outside = np.nonzero(np.abs(wave[window] - target[window]) > band)[0]
+    if len(outside) == 0:
+        return float(time[0])
+    if outside[-1] == np.count_nonzero(window) - 1:
+        raise MeasureError("still outside the band at the end of the window")
+    return float(time[outside[-1] + 1])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Frame error and power of the column bench")
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--start", type=float, required=True, help="sequencer reset release (s)")
+    parser.add_argument("--init", type=float, required=True, help="reset lines released (s)")
+    args = parser.parse_args(argv)
+    folder = Path(args.folder)
+    try:
+        time, waves = read_table(folder / "frame.txt", 6 + ROWS)
+        shs, shr, outr, outs, col, vrst = waves[:6]
+        senses = waves[6:]
+        powerup = settle_time(time, col, vrst, 0.01, args.init)
+        results = row_results(time, shs, shr, outr, outs, senses, args.start)
+        levels = reset_levels(time, senses, results)
+        p_time, p_waves = read_table(folder / "power.txt", 4)
+        frame_stop = results[-1]["reset_at"] + 0.4e-6
+        power = mean_power(p_time, [(p_waves[0], p_waves[1]), (p_waves[2], p_waves[3])],
+                           args.start, frame_stop)
+    except (MeasureError, OSError, ValueError) as error:
+        print(f"frame: {error}", file=sys.stderr)
+        return 1
+    for r in results:
+        print(f"* row {r['row']:2d}: swing {r['swing'] * 1e3:8.2f} mV  cds {r['cds'] * 1e3:8.2f} mV"
+              f"  error {r['error'] * 1e3:7.2f} mV")
+    print(f"* power-up: column within 10 mV of VRST {powerup * 1e6:.2f} us after the ramp starts")
+    print_figure("powerup_us", powerup * 1e6)
+    print_figure("reset_dark_bright_mv", 1e3 * dark_bright_step(results, levels))
+    print_figure("frame_err_pct", frame_error_pct(results))
+    print_figure("power_uw", power * 1e6)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

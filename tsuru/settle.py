@@ -1,0 +1,105 @@
+# -----------------------------------------------------------------------------
+# settle.py: settling of the sampled level in each CDS phase
+# -----------------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from tsuru.frame import FULL_SCALE, phase_falls, phase_rises
+from tsuru.waves import MeasureError, crossings, print_figure, read_table, value_at
+
+ACCURACY = 1e-3
+QUIET = 50e-9
+STAGE2_LOAD = 0.2
+
+
+def settling_time(time, wave, start, stop, accuracy=ACCURACY, full_scale=FULL_SCALE):
+    """Time from `start` until `wave` stays within accuracy of full scale.
+
+    The final value is the level at `stop`. The step is final minus the
+    level farthest from it inside the phase, which at a reset phase is the
+    dip to the signal level rather than the level held before. A wave still
+    outside the band QUIET before `stop` has not settled.
+    """
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("phase outside the run")
+    final = value_at(time, wave, stop)
+    window = (time >= start) & (time <= stop)
+    t = time[window]
+    deviation = wave[window] - final
+    far = int(np.argmax(np.abs(deviation)))
+    step = -float(deviation[far])
+    if abs(step) < 0.5 * full_scale:
+        raise MeasureError(f"step of {step * 1e3:.1f} mV is no full-scale step")
+    band = accuracy * full_scale
+    outside = np.nonzero(np.abs(deviation) > band)[0]
+    settled = float(t[outside[-1] + 1]) if len(outside) else float(t[0])
+    if settled > stop - QUIET:
+        raise MeasureError("not settled before the phase ends")
+    return settled - start, step
+
+
+def slew_rate(time, wave, start, stop):
+    """Mean slope (V/s) between 10% and 90% of a step inside [start, stop]."""
+    first, last = value_at(time, wave, start), value_at(time, wave, stop)
+    step = last - first
+    if abs(step) < 0.1:
+        raise MeasureError("no step to take a slope from")
+    edge = 1 if step > 0 else -1
+    low = crossings(time, wave, first + 0.1 * step, edge)
+    high = crossings(time, wave, first + 0.9 * step, edge)
+    low, high = low[low >= start], high[high >= start]
+    if len(low) == 0 or len(high) == 0 or high[0] <= low[0]:
+        raise MeasureError("step does not pass 10% and 90% in order")
+    return abs(0.8 * step) / (high[0] - low[0])
+
+
+def phase_window(time, phase, index):
+    """Start (rise) and end (fall) of the index-th closing of a phase."""
+    rises = phase_rises(time, phase)
+    falls = phase_falls(time, phase)
+    if index >= len(rises):
+        raise MeasureError(f"phase closes {len(rises)} times, closing {index} wanted")
+    start = rises[index]
+    later = falls[falls > start]
+    if len(later) == 0:
+        raise MeasureError("phase never opens after it closes")
+    return float(start), float(later[0])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Settling of the signal and reset samples")
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--row", type=int, required=True, help="closing index of the judged row")
+    args = parser.parse_args(argv)
+    try:
+        time, (shs, shr, held_signal, held_reset, gate, avdd, sense) = read_table(
+            Path(args.folder) / "settle.txt", 7)
+        results = {}
+        for name, phase, held in (("signal", shs, held_signal), ("reset", shr, held_reset)):
+            start, stop = phase_window(time, phase, args.row)
+            # against the sense node, so that its own slow drift is no error
+            results[name] = settling_time(time, held - sense, start, stop)
+            window = (time >= start) & (time <= stop)
+            if name == "signal":
+                slope = slew_rate(time, gate, start, stop)
+            else:
+                headroom = np.min(avdd[window] - gate[window]) - STAGE2_LOAD
+    except (MeasureError, OSError) as error:
+        print(f"settle: {error}", file=sys.stderr)
+        return 1
+    for name, (seconds, step) in results.items():
+        print(f"* {name}: step {step * 1e3:.1f} mV settles to 0.1% in {seconds * 1e9:.1f} ns")
+    print_figure("gate_slope_v_per_us", slope * 1e-6)
+    print_figure("stage2_headroom_mv", headroom * 1e3)
+    print_figure("signal_us", results["signal"][0] * 1e6)
+    print_figure("reset_us", results["reset"][0] * 1e6)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
