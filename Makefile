@@ -40,7 +40,11 @@ build/rtl/column_logic_ramp: $(RTL)
 # Benches at one corner
 # ------------------------------------------------------------------------------
 
-column ramp psrr noise settle stress: rtl
+column: rtl
+	$(SIGNOFF) sim $(CONFIG) column --corner $(CORNER)
+	@cat build/signoff/tsuru.sim.column/spec/column/$(CORNER)/post.log
+
+ramp psrr noise settle stress: rtl
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 gain: rtl

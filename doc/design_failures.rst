@@ -53,6 +53,25 @@ A single 10 pF well-filter capacitor (6659 um2) broke the kit's limit of
 Mirror outputs at larger VDS than their diodes ran 7 to 14 percent high. The
 mirror widths were trimmed by 6 percent.
 
+1.7 Well filter bypass on for tens of microseconds
+--------------------------------------------------
+
+The power-up bypass of the well filter had its gate on an 8 us RC copy of
+vwell, so it stayed on for tens of microseconds after the ramp and vwell
+carried the whole supply ripple in the rejection bench (17 dB at tt). The
+gate filter was cut to 0.8 us (0.5 pF), which still holds the bypass on
+through a 2 us ramp and lets it turn off a few microseconds later.
+
+1.8 VBOOT pulled down by a low battery
+--------------------------------------
+
+At ss_cold the sequencer started while VBOOT was still rising, so the first
+switch charged its battery to 0.8 V. At turn-off that battery shared its
+charge with VBOOT, which fell to 0.8 V, and the other channel then turned on
+with its gate below ground. The reset samples stayed wrong for ten rows of
+the ramp bench. VBOOT now has a 2 pF reservoir and a 2 uA follower, and the
+benches release the sequencer 3 us after the supply ramp.
+
 2 Level shifter and bootstrapped switch
 =======================================
 
@@ -122,13 +141,16 @@ Smaller clamps with the fold nodes 0.04 V lower leave -0.15 mV.
 4 Benches
 =========
 
-4.1 Photodiode driven into forward bias
----------------------------------------
+4.1 Photodiode near zero bias
+-----------------------------
 
 A pixel left lit after its read discharged below ground, forward-biased the
 kit's diode and stopped the column transient with a time step too small at
 the diode's internal node. The bench light of each row is now cut at the end
-of that row.
+of that row. The same diode model also stalls a transient that starts near
+zero bias at any corner (a lone diode on 10 MOhm does), which hung every
+column bench at ss_hot. VRST now stands from time zero, so every sense node
+starts reverse-biased through its reset device.
 
 4.2 No operating point with floating sampling nodes
 ---------------------------------------------------
@@ -137,10 +159,25 @@ Static benches that held the sample-and-hold channels had no DC operating
 point, because the bootstrap battery and the held capacitor float, and
 ngspice fell back to a transient start that never ended. The static benches
 (noise, supply coupling, column loop) now use the column foot alone, with the
-switch's main device given its tracking gate drive from a source.
+switch's main device given its tracking gate drive from a source. A sense
+node held on 1 TOhm did not converge either, and 1 GOhm does.
 
 4.3 A supply-less current reference at time zero
 ------------------------------------------------
 
 The IBIAS source forced 5 uA into the bias while AVDD was still at 0 V. It
 now ramps with the supply.
+
+4.4 Ripple that starts with a step
+----------------------------------
+
+A sine started at a 45 degree phase stepped AVDD by 35 mV, and the well
+filter's slow answer to that step added about 2 mV to every row. The second
+ripple phase is now made by starting the sine 1.25 us earlier.
+
+4.5 Cosimulation lost across a reset
+------------------------------------
+
+The rejection bench first ran its seven cases in one deck with alterparam
+and reset, but d_cosim lost its Icarus ports at the reset and the run hung.
+Each case now runs as its own ngspice process from tsuru.psrr.

@@ -54,48 +54,52 @@ Xbufr   shr shr_d vdrive gnd sg13g2_buf_2
 * Row drivers
 * ------------------------------------------------------------------------------
 * A clean row supply at the corner's voltage, through 2 kOhm and 0.5 pF of
-* row line.
+* row line. The reset lines are also held high by initl from time zero,
+* because the cosimulated outputs are not yet known at the operating point
+* and a floating sense node would start at zero bias.
 
-.subckt row_line logic line supply
+Vinitl  initl   gnd    pwl(0 1 {tinit} 1 {tinit+1n} 0)
+
+.subckt row_line logic line supply hold
 Alevel  [logic] [level] to_level
 .model to_level dac_bridge out_low=0 out_high=1 t_rise=2n t_fall=2n
-Bdrive  drive 0 v=v(level)*v(supply)
+Bdrive  drive 0 v=max(v(level), v(hold))*v(supply)
 Rline   drive line 2k
 Cline   line 0 0.5p
 .ends row_line
 
-Xrowsel0  dsel0  sel0  vrow row_line
-Xrowrst0  drst0  rst0  vrow row_line
-Xrowsel1  dsel1  sel1  vrow row_line
-Xrowrst1  drst1  rst1  vrow row_line
-Xrowsel2  dsel2  sel2  vrow row_line
-Xrowrst2  drst2  rst2  vrow row_line
-Xrowsel3  dsel3  sel3  vrow row_line
-Xrowrst3  drst3  rst3  vrow row_line
-Xrowsel4  dsel4  sel4  vrow row_line
-Xrowrst4  drst4  rst4  vrow row_line
-Xrowsel5  dsel5  sel5  vrow row_line
-Xrowrst5  drst5  rst5  vrow row_line
-Xrowsel6  dsel6  sel6  vrow row_line
-Xrowrst6  drst6  rst6  vrow row_line
-Xrowsel7  dsel7  sel7  vrow row_line
-Xrowrst7  drst7  rst7  vrow row_line
-Xrowsel8  dsel8  sel8  vrow row_line
-Xrowrst8  drst8  rst8  vrow row_line
-Xrowsel9  dsel9  sel9  vrow row_line
-Xrowrst9  drst9  rst9  vrow row_line
-Xrowsel10 dsel10 sel10 vrow row_line
-Xrowrst10 drst10 rst10 vrow row_line
-Xrowsel11 dsel11 sel11 vrow row_line
-Xrowrst11 drst11 rst11 vrow row_line
-Xrowsel12 dsel12 sel12 vrow row_line
-Xrowrst12 drst12 rst12 vrow row_line
-Xrowsel13 dsel13 sel13 vrow row_line
-Xrowrst13 drst13 rst13 vrow row_line
-Xrowsel14 dsel14 sel14 vrow row_line
-Xrowrst14 drst14 rst14 vrow row_line
-Xrowsel15 dsel15 sel15 vrow row_line
-Xrowrst15 drst15 rst15 vrow row_line
+Xrowsel0  dsel0  sel0  vrow gnd   row_line
+Xrowrst0  drst0  rst0  vrow initl row_line
+Xrowsel1  dsel1  sel1  vrow gnd   row_line
+Xrowrst1  drst1  rst1  vrow initl row_line
+Xrowsel2  dsel2  sel2  vrow gnd   row_line
+Xrowrst2  drst2  rst2  vrow initl row_line
+Xrowsel3  dsel3  sel3  vrow gnd   row_line
+Xrowrst3  drst3  rst3  vrow initl row_line
+Xrowsel4  dsel4  sel4  vrow gnd   row_line
+Xrowrst4  drst4  rst4  vrow initl row_line
+Xrowsel5  dsel5  sel5  vrow gnd   row_line
+Xrowrst5  drst5  rst5  vrow initl row_line
+Xrowsel6  dsel6  sel6  vrow gnd   row_line
+Xrowrst6  drst6  rst6  vrow initl row_line
+Xrowsel7  dsel7  sel7  vrow gnd   row_line
+Xrowrst7  drst7  rst7  vrow initl row_line
+Xrowsel8  dsel8  sel8  vrow gnd   row_line
+Xrowrst8  drst8  rst8  vrow initl row_line
+Xrowsel9  dsel9  sel9  vrow gnd   row_line
+Xrowrst9  drst9  rst9  vrow initl row_line
+Xrowsel10 dsel10 sel10 vrow gnd   row_line
+Xrowrst10 drst10 rst10 vrow initl row_line
+Xrowsel11 dsel11 sel11 vrow gnd   row_line
+Xrowrst11 drst11 rst11 vrow initl row_line
+Xrowsel12 dsel12 sel12 vrow gnd   row_line
+Xrowrst12 drst12 rst12 vrow initl row_line
+Xrowsel13 dsel13 sel13 vrow gnd   row_line
+Xrowrst13 drst13 rst13 vrow initl row_line
+Xrowsel14 dsel14 sel14 vrow gnd   row_line
+Xrowrst14 drst14 rst14 vrow initl row_line
+Xrowsel15 dsel15 sel15 vrow gnd   row_line
+Xrowrst15 drst15 rst15 vrow initl row_line
 
 * ------------------------------------------------------------------------------
 * Photodiodes
