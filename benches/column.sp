@@ -12,26 +12,27 @@ Tsuru column: supply ramp, then one 16-row frame
 * ------------------------------------------------------------------------------
 * Row k reaches its planned swing by its signal sample, taken on the 25 fF
 * that the diode and gate give at mid-range. The light is cut at the end of
-* the row, because a pixel driven far below ground forward-biases its diode
-* and stalls the transient. Rows alternate
-* dark and bright for the reset-level check.
+* the row, and the brightest row stops near 0.4 V. Each light fades out
+* between 0.45 V and 0.35 V on its sense node, because the kit's diode stalls
+* the transient near zero bias and selecting a row drops its sense node by
+* up to 0.25 V. Rows alternate dark and bright for the reset-level check.
 
-Iphoto0  sense0  gnd pwl(0 2.2869n 17.525u 2.2869n 17.535u 0)
-Iphoto1  sense1  gnd pwl(0 0.0861n 20.025u 0.0861n 20.035u 0)
-Iphoto2  sense2  gnd pwl(0 1.4684n 22.525u 1.4684n 22.535u 0)
-Iphoto3  sense3  gnd pwl(0 0.1921n 25.025u 0.1921n 25.035u 0)
-Iphoto4  sense4  gnd pwl(0 0.9648n 27.525u 0.9648n 27.535u 0)
-Iphoto5  sense5  gnd pwl(0 0.3058n 30.025u 0.3058n 30.035u 0)
-Iphoto6  sense6  gnd pwl(0 0.6475n 32.525u 0.6475n 32.535u 0)
-Iphoto7  sense7  gnd pwl(0 0.3810n 35.025u 0.3810n 35.035u 0)
-Iphoto8  sense8  gnd pwl(0 0.4684n 37.525u 0.4684n 37.535u 0)
-Iphoto9  sense9  gnd pwl(0 0.3983n 40.025u 0.3983n 40.035u 0)
-Iphoto10 sense10 gnd pwl(0 0.6415n 42.525u 0.6415n 42.535u 0)
-Iphoto11 sense11 gnd pwl(0 0.0633n 45.025u 0.0633n 45.035u 0)
-Iphoto12 sense12 gnd pwl(0 0.6246n 47.525u 0.6246n 47.535u 0)
-Iphoto13 sense13 gnd pwl(0 0.1123n 50.025u 0.1123n 50.035u 0)
-Iphoto14 sense14 gnd pwl(0 0.4253n 52.525u 0.4253n 52.535u 0)
-Iphoto15 sense15 gnd pwl(0 0.2019n 55.025u 0.2019n 55.035u 0)
+Bphoto0  sense0  gnd i=(time < 17.525u ? 1.9439n : 0) * min(1, max(v(sense0) - 0.35, 0) / 0.1)
+Bphoto1  sense1  gnd i=(time < 20.025u ? 0.0740n : 0) * min(1, max(v(sense1) - 0.35, 0) / 0.1)
+Bphoto2  sense2  gnd i=(time < 22.525u ? 1.2482n : 0) * min(1, max(v(sense2) - 0.35, 0) / 0.1)
+Bphoto3  sense3  gnd i=(time < 25.025u ? 0.1639n : 0) * min(1, max(v(sense3) - 0.35, 0) / 0.1)
+Bphoto4  sense4  gnd i=(time < 27.525u ? 0.8195n : 0) * min(1, max(v(sense4) - 0.35, 0) / 0.1)
+Bphoto5  sense5  gnd i=(time < 30.025u ? 0.2599n : 0) * min(1, max(v(sense5) - 0.35, 0) / 0.1)
+Bphoto6  sense6  gnd i=(time < 32.525u ? 0.5504n : 0) * min(1, max(v(sense6) - 0.35, 0) / 0.1)
+Bphoto7  sense7  gnd i=(time < 35.025u ? 0.3243n : 0) * min(1, max(v(sense7) - 0.35, 0) / 0.1)
+Bphoto8  sense8  gnd i=(time < 37.525u ? 0.3981n : 0) * min(1, max(v(sense8) - 0.35, 0) / 0.1)
+Bphoto9  sense9  gnd i=(time < 40.025u ? 0.3389n : 0) * min(1, max(v(sense9) - 0.35, 0) / 0.1)
+Bphoto10 sense10 gnd i=(time < 42.525u ? 0.5449n : 0) * min(1, max(v(sense10) - 0.35, 0) / 0.1)
+Bphoto11 sense11 gnd i=(time < 45.025u ? 0.0538n : 0) * min(1, max(v(sense11) - 0.35, 0) / 0.1)
+Bphoto12 sense12 gnd i=(time < 47.525u ? 0.5306n : 0) * min(1, max(v(sense12) - 0.35, 0) / 0.1)
+Bphoto13 sense13 gnd i=(time < 50.025u ? 0.0955n : 0) * min(1, max(v(sense13) - 0.35, 0) / 0.1)
+Bphoto14 sense14 gnd i=(time < 52.525u ? 0.3615n : 0) * min(1, max(v(sense14) - 0.35, 0) / 0.1)
+Bphoto15 sense15 gnd i=(time < 55.025u ? 0.1716n : 0) * min(1, max(v(sense15) - 0.35, 0) / 0.1)
 
 .control
 save v(shs) v(shr) v(outr) v(outs) v(xcolumn.col) v(vrst) v(sense0) v(sense1) v(sense2) v(sense3) v(sense4) v(sense5) v(sense6) v(sense7) v(sense8) v(sense9) v(sense10) v(sense11) v(sense12) v(sense13) v(sense14) v(sense15) v(avdd_s) i(vavdd) v(vddl_s) i(vvddl)

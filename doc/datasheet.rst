@@ -10,8 +10,8 @@ Each pixel holds the PMOS input half of a unity-gain amplifier, an NMOS
 reset to VRST and an NMOS row select. The column foot completes the
 amplifier as a two-stage Miller amplifier whose NMOS source follower drives
 the 2 pF column line and feeds back to the foot's own PMOS half. The column
-gain is set by loop gain (above 73 dB at every corner), so the spread of
-pixel source-follower gain that limits a 3T pixel does not appear.
+gain is set by loop gain, so the spread of pixel source-follower gain that
+limits a 3T pixel does not appear.
 
 A pseudo-differential sample-and-hold samples the signal level and then the
 reset level of each row onto two 1 pF MIM capacitors through bootstrapped
@@ -103,7 +103,49 @@ opens at 42, and the next stage reads OUTR minus OUTS from tick 42 to 50.
 4 Results
 =========
 
-RESULTS_SECTION
+The figures below come from the whole signoff run of the first cut on the
+schematic netlists, except the frame and settling figures, which come from
+single-bench ``signoff sim`` runs made after the last change to those
+benches (the frame at ss_cold and ff_cold is from the whole run, with the
+earlier light levels). Gain and offset are taken over 20 mismatch samples.
+
+==============================  ==========  ========  ========  ========  ========
+Figure                          Limit       tt        ss_hot    ss_cold   ff_cold
+==============================  ==========  ========  ========  ========  ========
+frame error (% FS)              3.0         0.056     0.26      0.021     0.016
+power (uW)                      400 at tt   293       258       265       332
+nonlinearity (% FS)             1.0         0.133     0.160     0.164     0.144
+signal settling (us)            1.0         0.340     0.258     0.351     0.306
+reset settling (us)             1.0         0.666     0.689     0.679     0.641
+gain, mean                      0.98-1.01   1.0007    1.0015    1.0005    1.0004
+gain, 3 sigma                               0.0008    0.0009    0.0010    0.0007
+offset sigma (mV)               1.5         0.72      0.75      0.71      0.71
+rejection (dB)                  36          38.4      39.7      41.8      36.1
+row-supply rejection (dB)       printed     38.4      35.2      37.7      43.6
+noise at 105 C (uV rms)         450         481       475       475       490
+switch stress (V)               3.6         3.30      3.18      3.44      3.602
+column loop PM (deg)            45          83.3      82.0      91.0      82.8
+column loop GM (dB)             10          19.0      20.8      16.2      17.7
+buffer loop PM (deg)            45          72.5      73.7      79.6      69.6
+buffer loop GM (dB)             10          19.7      22.4      16.8      17.4
+VBOOT (V)                       printed     1.76      1.76      1.94      1.73
+VBOOT over 3.0 to 3.6 V (mV)    50          6.5       6.7       6.3       6.3
+sense-node coupling (%)         1.0         0.16      0.48      0.01      0.77
+==============================  ==========  ========  ========  ========  ========
+
+Two rows are unmet. The noise estimate is about 30 uV over its limit,
+because the two buffers give 369 uV over their own bandwidth against 150 uV
+budgeted. The switch stress at ff_cold is 1.9 mV over 3.6 V, on the output
+inverter of the level shifter, whose output is kicked just above AVDD for
+more than 1 ns. The stretch rows are missed for reset settling (0.64 to
+0.69 us against 0.5 us) and for rejection (36.1 dB against 46 dB).
+
+The stage-2 output of the column foot comes within 0.2 V of AVDD while RST
+is high at ss_cold (the settling bench prints -133 mV of margin there),
+because the column overshoots VRST by about 0.12 V in the reset step. The
+samples still settle in time, but the margin of the headroom table is gone
+at that corner. The noise figure is an estimate from .noise plus kT/C, not
+a transient noise run.
 
 5 Behaviour to note
 ===================

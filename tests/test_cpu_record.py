@@ -4,7 +4,7 @@ from tsuru import cpu_record
 
 
 def write_log(root, bench, run, text):
-    folder = root / "tsuru" / "spec" / bench / run
+    folder = root / "spec" / bench / run
     folder.mkdir(parents=True)
     (folder / "run.log").write_text(text)
 
@@ -17,6 +17,9 @@ def test_times_add_up_per_bench(tmp_path, capsys):
     times = cpu_record.bench_times(tmp_path)
     assert sum(times["gain"]) == pytest.approx(20.0)
     assert times["noise"] == [pytest.approx(3.0)]
+    write_log(tmp_path, "psrr", "tt/clean_a", "Total analysis time (seconds) = 4\n")
+    write_log(tmp_path, "psrr", "tt/row_a_0", "Total analysis time (seconds) = 6\n")
+    assert cpu_record.bench_times(tmp_path)["psrr"] == [pytest.approx(10.0)]
     assert cpu_record.main([str(tmp_path)]) == 0
     assert "gain" in capsys.readouterr().out
 

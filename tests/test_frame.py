@@ -74,8 +74,10 @@ def test_dark_bright_step_sign():
     results = [{"swing": 0.1}, {"swing": 1.1}, {"swing": 0.05}, {"swing": 1.0}]
     assert frame.dark_bright_step(results, [1.35, 1.34, 1.35, 1.34]) == pytest.approx(-0.01)
     assert frame.dark_bright_step(results, [1.34, 1.35, 1.34, 1.35]) == pytest.approx(0.01)
+    lifted = [{"swing": r["swing"] + 0.35} for r in results]
+    assert frame.dark_bright_step(lifted, [1.34, 1.35, 1.34, 1.35]) == pytest.approx(0.01)
     with pytest.raises(MeasureError):
-        frame.dark_bright_step(results[:1], [1.35])
+        frame.dark_bright_step([{"swing": 0.5}, {"swing": 0.6}], [1.35, 1.34])
 
 
 def test_mean_power_of_known_supplies():

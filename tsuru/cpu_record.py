@@ -12,11 +12,18 @@ TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.MULTIL
 
 
 def bench_times(folder):
-    """{bench: [seconds of each run]} from run logs under */spec/BENCH/RUN/."""
+    """{bench: [seconds of each run]} from the run logs of one signoff run.
+
+    A run is spec/BENCH/RUN/run.log; a command bench's own ngspice runs
+    below spec/BENCH/RUN/CASE/ are added to that run.
+    """
+    spec = Path(folder) / "spec"
     times = defaultdict(list)
-    for log in sorted(Path(folder).glob("*/spec/*/*/run.log")):
-        found = TIME.findall(log.read_text(errors="replace"))
-        times[log.parent.parent.name].append(sum(float(t) for t in found) if found else None)
+    for run in sorted(p for p in spec.glob("*/*") if p.is_dir()):
+        logs = [run / "run.log"] + sorted(run.glob("*/run.log"))
+        found = [float(t) for log in logs if log.is_file()
+                 for t in TIME.findall(log.read_text(errors="replace"))]
+        times[run.parent.name].append(sum(found) if found else None)
     return times
 
 
@@ -26,7 +33,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     times = bench_times(args.folder)
     if not times:
-        print(f"cpu_record: no run logs under {args.folder}", file=sys.stderr)
+        print(f"cpu_record: no runs under {args.folder}/spec", file=sys.stderr)
         return 1
     print("ngspice analysis time (CPU) of each bench, every corner and sample")
     print(f"{'bench':<12} {'runs':>5} {'total s':>10} {'longest s':>10}")

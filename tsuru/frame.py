@@ -84,12 +84,19 @@ def reset_levels(time, senses, results, release_before=0.45e-6):
     return levels
 
 
-def dark_bright_step(results, levels, dark=0.3, bright=0.9):
-    """Mean reset level after bright rows minus that after dark rows (V)."""
-    after_dark = [v for r, v in zip(results, levels) if r["swing"] < dark]
-    after_bright = [v for r, v in zip(results, levels) if r["swing"] > bright]
-    if not after_dark or not after_bright:
-        raise MeasureError("the frame needs both dark and bright rows")
+def dark_bright_step(results, levels, share=0.3, least_range=0.3):
+    """Mean reset level after bright rows minus that after dark rows (V).
+
+    Dark and bright rows are those within `share` of the frame's swing range
+    from its least and largest swing, because at 105 C dark current alone
+    gives every pixel a few hundred millivolts.
+    """
+    swings = [r["swing"] for r in results]
+    low, high = min(swings), max(swings)
+    if high - low < least_range:
+        raise MeasureError("the frame needs dark and bright rows")
+    after_dark = [v for w, v in zip(swings, levels) if w <= low + share * (high - low)]
+    after_bright = [v for w, v in zip(swings, levels) if w >= high - share * (high - low)]
     return float(np.mean(after_bright) - np.mean(after_dark))
 
 

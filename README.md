@@ -26,11 +26,29 @@ OUTS.
 
 ## Results
 
-The table below lists the figures of the last whole `signoff run
-signoff/tsuru.toml` (run `tsuru-ci-1`, schematic netlists, every block as
-transistors). The worst corner is given; `doc/datasheet.rst` has each corner.
+The table below lists the figures of the whole `signoff run
+signoff/tsuru.toml` made on the first cut, at the four corners, on the
+schematic netlists with every block as transistors. The frame and settling
+figures come from the single-bench `signoff sim` runs made after the last
+change to their benches. The worst corner is given, and
+`doc/datasheet.rst` has each corner.
 
-RESULTS_TABLE
+| Figure (row) | Limit | Result, worst corner | Met |
+|---|---|---|---|
+| 16-row frame error at tt (frame_typical) | 1.5 % FS | 0.056 % FS | yes |
+| 16-row frame error, every corner (frame) | 3.0 % FS | 0.26 % FS at ss_hot | yes |
+| Column power at tt (power) | 400 uW | 293 uW (the four corners: 258 to 332 uW) | yes |
+| Nonlinearity, 1.2 V range (nonlinearity) | 1.0 % FS | 0.16 % FS at ss_cold | yes |
+| Signal sample settling to 0.1 % (settling_signal) | 1.0 us | 0.35 us at ss_cold | yes |
+| Reset sample settling to 0.1 % (settling_reset) | 1.0 us | 0.69 us at ss_hot | yes |
+| Column gain, mean +/- 3 sigma, 20 samples (gain) | 0.98 to 1.01 | 1.0015 +/- 0.0009 at ss_hot | yes |
+| Residual offset sigma, 20 samples (offset) | 1.5 mV | 0.75 mV at ss_hot | yes |
+| AVDD ripple rejection, worst phase (rejection) | 36 dB | 36.1 dB at ff_cold | yes |
+| Input-referred noise estimate at 105 C (noise) | 450 uV rms | 490 uV rms at ff_cold | no |
+| Largest device pair voltage, sample-and-hold (switch_stress) | 3.6 V | 3.602 V at ff_cold | no |
+| Column loop phase and gain margin | 45 deg, 10 dB | 82.0 deg, 16.2 dB | yes |
+| Buffer loop phase and gain margin | 45 deg, 10 dB | 69.6 deg, 16.8 dB | yes |
+| Model agreement, sequencer bench, reset test, flow | see specification | not built yet | no |
 
 Every open item, with its measured figure and reason, is listed in
 `signoff/pending`, which CI prints.
