@@ -103,16 +103,15 @@ opens at 42, and the next stage reads OUTR minus OUTS from tick 42 to 50.
 4 Results
 =========
 
-The figures below come from the whole signoff run of the first cut on the
-schematic netlists, except the frame and settling figures, which come from
-single-bench ``signoff sim`` runs made after the last change to those
-benches (the frame at ss_cold and ff_cold is from the whole run, with the
-earlier light levels). Gain and offset are taken over 20 mismatch samples.
+The figures below come from one whole ``signoff run signoff/tsuru.toml`` of
+the first cut, made by ``.ci/run`` in a clean clone, on the schematic
+netlists with every block as transistors. Gain and offset are taken over 20
+mismatch samples at each corner.
 
 ==============================  ==========  ========  ========  ========  ========
 Figure                          Limit       tt        ss_hot    ss_cold   ff_cold
 ==============================  ==========  ========  ========  ========  ========
-frame error (% FS)              3.0         0.056     0.26      0.021     0.016
+frame error (% FS)              3.0         0.056     0.26      0.040     0.041
 power (uW)                      400 at tt   293       258       265       332
 nonlinearity (% FS)             1.0         0.133     0.160     0.164     0.144
 signal settling (us)            1.0         0.340     0.258     0.351     0.306
@@ -130,7 +129,7 @@ buffer loop PM (deg)            45          72.5      73.7      79.6      69.6
 buffer loop GM (dB)             10          19.7      22.4      16.8      17.4
 VBOOT (V)                       printed     1.76      1.76      1.94      1.73
 VBOOT over 3.0 to 3.6 V (mV)    50          6.5       6.7       6.3       6.3
-sense-node coupling (%)         1.0         0.16      0.48      0.01      0.77
+sense-node coupling (%)         1.0         0.015     0.48      0.010     0.77
 ==============================  ==========  ========  ========  ========  ========
 
 Two rows are unmet. The noise estimate is about 30 uV over its limit,

@@ -26,12 +26,10 @@ OUTS.
 
 ## Results
 
-The table below lists the figures of the whole `signoff run
-signoff/tsuru.toml` made on the first cut, at the four corners, on the
-schematic netlists with every block as transistors. The frame and settling
-figures come from the single-bench `signoff sim` runs made after the last
-change to their benches. The worst corner is given, and
-`doc/datasheet.rst` has each corner.
+The table below lists the figures of one whole `signoff run
+signoff/tsuru.toml` of the first cut, made by `.ci/run` in a clean clone, at
+the four corners on the schematic netlists with every block as transistors.
+The worst corner is given, and `doc/datasheet.rst` has each corner.
 
 | Figure (row) | Limit | Result, worst corner | Met |
 |---|---|---|---|
@@ -71,7 +69,8 @@ Other targets run one bench at one corner (`make ramp`, `make psrr`, `make
 noise`, `make settle`, `make stress`, `make gain`, `make loops`, with
 `CORNER=ss_hot` and so on). `make mismatch` runs gain and offset over 300
 mismatch samples at every corner and records the result in
-`doc/mismatch.log`.
+`doc/mismatch.log`. That run (about 13 CPU hours) has not been made yet, so
+the file does not exist.
 
 ## Layout of the repository
 
