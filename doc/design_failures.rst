@@ -2,8 +2,10 @@
 Tsuru design failures and their fixes
 ==========================================
 
-Each failure below was met in a schematic simulation of the first cut. The
-cause is given with the fix that cleared it.
+Each failure below was met in a schematic simulation of the first cut, in
+the block benches run while designing (plain ngspice or single ``signoff
+sim`` runs), not in the sign-off run. The cause is given with the fix that
+cleared it.
 
 1 Column foot and bias
 ======================
@@ -150,7 +152,9 @@ the diode's internal node. The bench light of each row is now cut at the end
 of that row. The same diode model also stalls a transient that starts near
 zero bias at any corner (a lone diode on 10 MOhm does), which hung every
 column bench at ss_hot. VRST now stands from time zero, so every sense node
-starts reverse-biased through its reset device.
+starts reverse-biased through its reset device. At ss_hot a row selection
+still dropped a lit sense node near 0 V and stalled the column bench, so
+each bench light now fades out between 0.45 V and 0.35 V on its node.
 
 4.2 No operating point with floating sampling nodes
 ---------------------------------------------------

@@ -42,7 +42,7 @@ The table below lists the findings of the first review.
      - the judged frame was also the power-up run
      - all RST lines high and the sequencer in reset through the ramp, then the judged frame
      - column bench: ramp with RST held, then a 16-row frame; power-up printed as powerup_us
-     - frame met at every corner, 0.056 % FS at tt (sim); power-up 1.5 to 1.9 us (signoff run)
+     - frame met at every corner, 0.056 % FS at tt; power-up 1.5 to 1.9 us (signoff run)
    * - R4
      - serious
      - a swing taken from the reset release missed the photocurrent droop (1.9 % FS)
@@ -66,7 +66,7 @@ The table below lists the findings of the first review.
      - a pixel released while its input device was cut off kept a signal-dependent reset level
      - RST high for 0.55 us (ticks 22 to 33)
      - column bench prints reset_dark_bright_mv
-     - 0.09 to 0.15 mV between bright and dark rows (signoff run; sim at ss_hot)
+     - 0.07 to 0.10 mV between bright and dark rows (signoff run)
    * - R8
      - serious
      - the buffer offset needs load gm under 0.4 of the input gm, and a 20-sample sigma reads high
