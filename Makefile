@@ -14,7 +14,7 @@ SETTLE_TICKS := -Pcolumn_logic.ROW_TICKS=170 -Pcolumn_logic.SHS_OPEN=80 \
                 -Pcolumn_logic.RST_RISE=82 -Pcolumn_logic.RST_FALL=93 \
                 -Pcolumn_logic.SHR_OPEN=162
 
-.PHONY: all rtl column ramp psrr noise settle gain stress loops mismatch test clean
+.PHONY: all rtl column ramp psrr noise settle gain stress loops mismatch crossings test clean
 
 all: rtl
 
@@ -34,7 +34,7 @@ build/rtl/column_logic_settle: $(RTL)
 
 build/rtl/column_logic_ramp: $(RTL)
 	@mkdir -p $(@D)
-	iverilog -g2012 -Pcolumn_logic.ROWS=1 -o $@ $(RTL)
+	iverilog -g2012 -Pcolumn_logic.ROWS=2 -o $@ $(RTL)
 
 # ------------------------------------------------------------------------------
 # Benches at one corner
@@ -56,12 +56,30 @@ loops:
 
 # 300 mismatch samples of gain and offset at every corner. The log is
 # written by this target and committed as the record, failures included.
-MISMATCH_LOG := doc/mismatch.log
+MISMATCH_LOG     := doc/mismatch.log
+MISMATCH_CORNERS ?= tt ss_hot ss_cold ff_cold
+JOBS             ?= 2
 
 mismatch: rtl
 	@echo "# written by make mismatch: signoff sim gain, 300 samples a corner" > $(MISMATCH_LOG)
-	@for corner in tt ss_hot ss_cold ff_cold; do \
-	    $(SIGNOFF) sim $(CONFIG) gain --corner $$corner --samples 300 2>&1 | tee -a $(MISMATCH_LOG); \
+	@for corner in $(MISMATCH_CORNERS); do \
+	    $(SIGNOFF) sim $(CONFIG) gain --corner $$corner --samples 300 -j $(JOBS) \
+	        --out build/signoff/mismatch 2>&1 | tee -a $(MISMATCH_LOG); \
+	done
+
+# Each block's shortest bench at the corner crossings, once, outside CI. The
+# log is written by this target and committed as the record, failures
+# included.
+CROSSINGS       := ss_cold_3v6 ff_hot_3v0 sf_cold sf_hot fs_cold fs_hot ss_hot_bcs ff_cold_wcs
+CROSS_BENCHES   := vboot loop_col loop_buf stress
+CROSSINGS_LOG   := doc/crossings.log
+
+crossings: rtl
+	@echo "# written by make crossings: signoff sim benches/crossings.toml, $(CROSS_BENCHES)" > $(CROSSINGS_LOG)
+	@for corner in $(CROSSINGS); do \
+	    echo "## $$corner" >> $(CROSSINGS_LOG); \
+	    $(SIGNOFF) sim benches/crossings.toml $(CROSS_BENCHES) --corner $$corner -j $(JOBS) \
+	        --out build/signoff/crossings 2>&1 | tee -a $(CROSSINGS_LOG); \
 	done
 
 # ------------------------------------------------------------------------------
@@ -83,3 +101,34 @@ test: rtl
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+MAGIC   ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+GDS     := build/layout/gds
+
+.PHONY: layout rules png
+
+# Batch Magic exits 0 after a script error, so the log and the four GDS
+# files are checked here.
+layout:
+	@rm -rf build/layout
+	@mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@if grep -q "Error parsing" build/layout/magic.log; then \
+	    grep -B2 "Error parsing" build/layout/magic.log; exit 1; fi
+	@for cell in pixel col_amp bias core; do \
+	    test -s $(GDS)/$$cell.gds || { echo "layout: no $(GDS)/$$cell.gds"; exit 1; }; \
+	done
+
+rules: layout
+	$(PYTHON) -m tsuru.rules $(GDS)/core.gds
+
+png: layout
+	$(PYTHON) layout/plot.py $(GDS)/core.gds --out doc/core.png
+
+# The drawn core is built before the unit tests and every configuration.
+all test: layout

@@ -1,4 +1,4 @@
-Tsuru column gain: three rows at spread exposures
+Tsuru column gain: three rows at spread levels
 * ------------------------------------------------------------------------------
 * gain.sp: column gain and offset from three rows
 * ------------------------------------------------------------------------------
@@ -7,15 +7,23 @@ Tsuru column gain: three rows at spread exposures
 .include benches/rig/column_rig.sp
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/column_logic"]
 
-* photocurrents for 0.15, 0.6 and 1.05 V by each signal sample
-Iphoto0 sense0 gnd 1.8519n
-Iphoto1 sense1 gnd 3.3149n
-Iphoto2 sense2 gnd 3.7367n
+* ------------------------------------------------------------------------------
+* Light
+* ------------------------------------------------------------------------------
+* Row 0 is lit to 0.75 V and row 1 to 0.15 V, each well before its row, and
+* row 2 stays dark after the bright row. Each light is 70 nA until its
+* sense node is within 50 mV of its level and then fades out, so the level
+* holds at any corner and no sense node nears the zero bias where the kit's
+* diode stalls the transient. The light is cut just after the signal
+* sample, before RST rises.
+
+Bphoto0 sense0 gnd i=(time < 6.05u ? 70n : 0) * min(1, max(v(sense0) - 0.75, 0) / 0.05)
+Bphoto1 sense1 gnd i=(time < 8.55u ? 70n : 0) * min(1, max(v(sense1) - 0.15, 0) / 0.05)
 
 .control
-save v(shs) v(shr) v(outr) v(outs) v(sense0) v(sense1) v(sense2)
+save v(shs) v(shr) v(outr) v(outs) v(xcolumn.ctail) v(sense0) v(sense1) v(sense2)
 tran 2n 12.55u
-wrdata gain.txt v(shs) v(shr) v(outr) v(outs) v(sense0) v(sense1) v(sense2)
+wrdata gain.txt v(shs) v(shr) v(outr) v(outs) v(xcolumn.ctail) v(sense0) v(sense1) v(sense2)
 rusage time
 .endc
 .end

@@ -19,6 +19,7 @@ set levels = ( 0.15 0.80 1.40 )
 set names  = ( in0p15 in0p80 in1p40 )
 set states = ( open closed )
 set gates  = ( 1.95 2.60 3.20 )
+let departure = 0
 
 let n = 1
 while n <= 3
@@ -31,6 +32,14 @@ while n <= 3
       alter vswgate dc = $gates[$&n]
     end
     set case = {$names[$&n]}_{$states[$&k]}
+
+    * operating point, column against the sense node
+    op
+    let offset = 1000 * abs(v(col) - v(sense0))
+    echo "* $case: column $&offset mV from the sense node"
+    if offset > departure
+      let departure = offset
+    end
 
     ac dec 20 100 10g
     wrdata loop_{$case}_v.txt v(fb) i(vprobe)
@@ -45,6 +54,7 @@ while n <= 3
   end
   let n = n + 1
 end
+echo "op_departure_mv = $&departure"
 rusage time
 .endc
 

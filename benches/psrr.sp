@@ -7,21 +7,24 @@ Tsuru supply rejection: 100 kHz ripple against the row
 .include benches/rig/column_rig.sp
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/column_logic"]
 
-* Four rows step the sampling instants by a quarter of the ripple period,
-* and a second ripple started 1.25 us earlier (45 degrees) fills in eight
-* phases. Group b
-* moves the pixels' previous reset by an eighth of a period, so the ripple
-* held since that reset takes eight phases against the sampling phases too.
-* The ripple starts once the well filter's power-up bypass is off, and
-* tsuru.psrr runs this deck once for each case, with its own parameters.
-Iphoto0 sense0 gnd {30f * 0.6 / (14.025u - tinit)}
-Iphoto1 sense1 gnd {30f * 0.6 / (16.525u - tinit)}
-Iphoto2 sense2 gnd {30f * 0.6 / (19.025u - tinit)}
-Iphoto3 sense3 gnd {30f * 0.6 / (21.525u - tinit)}
+* Five rows start a quarter of the ripple period apart, and every pixel was
+* last reset when the reset lines fell at tinit, so each run holds one
+* ripple phase of that reset against four phases of the sampling. Row 0
+* follows the sequencer's reset state, not a row, and is not judged.
+* tsuru.psrr reruns this deck with tinit moved by a quarter period and with
+* the ripple on AVDD alone or on AVDD and the row supply. The ripple starts
+* once the well filter's power-up bypass is off. Each light takes its row
+* 0.6 V down on the 88 fF sense node and is cut once the row is read,
+* because the kit's diode stalls the transient near zero bias.
+Iphoto0 sense0 gnd pwl(0 {88f * 0.6 / (14.025u - tinit)} 15.2u {88f * 0.6 / (14.025u - tinit)} 15.201u 0)
+Iphoto1 sense1 gnd pwl(0 {88f * 0.6 / (16.525u - tinit)} 17.7u {88f * 0.6 / (16.525u - tinit)} 17.701u 0)
+Iphoto2 sense2 gnd pwl(0 {88f * 0.6 / (19.025u - tinit)} 20.2u {88f * 0.6 / (19.025u - tinit)} 20.201u 0)
+Iphoto3 sense3 gnd pwl(0 {88f * 0.6 / (21.525u - tinit)} 22.7u {88f * 0.6 / (21.525u - tinit)} 22.701u 0)
+Iphoto4 sense4 gnd pwl(0 {88f * 0.6 / (24.025u - tinit)} 25.2u {88f * 0.6 / (24.025u - tinit)} 25.201u 0)
 
 .control
 save v(shs) v(shr) v(outr) v(outs)
-tran 2n 23.3u
+tran 2n 25.8u
 wrdata psrr.txt v(shs) v(shr) v(outr) v(outs)
 rusage time
 .endc

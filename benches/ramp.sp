@@ -1,29 +1,37 @@
-Tsuru ramp: one pixel read at twelve exposures
+Tsuru ramp: one pixel read at ten levels, each after another row
 * ------------------------------------------------------------------------------
 * ramp.sp: nonlinearity of one pixel over its range
 * ------------------------------------------------------------------------------
 
-.param tramp=2u tinit=4u tstart=4.8u tpulse=1 tpulse_len=1u ripple=0 tripple=0 ripple_phase=0 row_ripple=0
+.param tramp=2u tinit=9.8u tstart=4.8u tpulse=1 tpulse_len=1u ripple=0 tripple=0 ripple_phase=0 row_ripple=0
 .include benches/rig/column_rig.sp
 
-* Row 0 alone, reset and read every 2.5 us
+* Rows 0 and 1 in turn, 2.5 us each. Pixel 1 stays dark, so every read of
+* pixel 0 follows another row and carries the kick of its selection.
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/column_logic_ramp"]
 
-* Each exposure starts at the previous RST fall and lasts 1.85 us to its
-* signal sample, with the photocurrent stepped there. Currents are set on
-* 25 fF and take the sense node from 1.30 V to about 0.15 V.
-Iphoto0 sense0 gnd pwl(0 0 3.975u 0 3.976u 0.676n 6.475u 0.676n
-+ 6.476u 2.211n 8.975u 2.211n 8.976u 3.747n 11.475u 3.747n
-+ 11.476u 5.283n 13.975u 5.283n 13.976u 6.818n 16.475u 6.818n
-+ 16.476u 8.354n 18.975u 8.354n 18.976u 9.889n 21.475u 9.889n
-+ 21.476u 11.425n 23.975u 11.425n 23.976u 12.961n 26.475u 12.961n
-+ 26.476u 14.496n 28.975u 14.496n 28.976u 16.032n 31.475u 16.032n
-+ 31.476u 17.568n)
+* ------------------------------------------------------------------------------
+* Light
+* ------------------------------------------------------------------------------
+* Pixel 0 is read in rows 2, 4 ... 20. Row 0 is a dark warm-up and row 2 the
+* judged dark read. Every reset line is held until 9.8 us, during row 1, so
+* the dark read integrates 1 us of dark current and not 4.35 us, which took
+* 0.09 V off the span at 105 C.
+
+* For each later read the light is on from the start of the row before it
+* until just after its signal sample, and takes the sense node to a level
+* that steps from 1.25 V down to 0.13 V. It is 90 nA down to about 60 mV over
+* the level and then fades out smoothly, so each level holds at every corner
+* and the node never nears the zero bias where the kit's diode stalls the
+* transient. At 105 C a level of 0.10 V stalled it when the row was selected.
+
+Bphoto0 sense0 gnd i=(time > 12.325e-6 && time - 2.325e-6 - 5e-6 * floor((time - 2.325e-6) / 5e-6) < 3.55e-6 ? 90n : 0)
++                  * 0.5 * (1 + tanh((v(sense0) - (1.39 - 0.14 * (floor((time - 2.325e-6) / 5e-6) - 1)) - 0.035) / 0.01))
 
 .control
-save v(shs) v(shr) v(outr) v(outs) v(sense0)
-tran 2n 34.93u
-wrdata ramp.txt v(shs) v(shr) v(outr) v(outs) v(sense0)
+save v(shs) v(shr) v(outr) v(outs) v(sel0) v(sense0) v(sense1)
+tran 2n 57.35u
+wrdata ramp.txt v(shs) v(shr) v(outr) v(outs) v(sel0) v(sense0) v(sense1)
 rusage time
 .endc
 .end

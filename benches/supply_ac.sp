@@ -23,6 +23,9 @@ Xbuffer bin    bout vbp vbn avdd 0 sh_buffer
 Xload   bout   0     cap_cmim w=18.26u l=18.26u
 
 .control
+op
+let departure = 1000 * abs(v(col) - v(sense0))
+echo "op_departure_mv = $&departure"
 ac lin 1 100k 100k
 let coupling = 100 * mag(v(sense0))
 echo "sense_coupling_pct = $&coupling"

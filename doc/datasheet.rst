@@ -7,7 +7,8 @@ Tsuru active-column readout: datasheet
 
 Tsuru reads one column of a 3.3 V line-scan image sensor on IHP SG13G2.
 Each pixel holds the PMOS input half of a unity-gain amplifier, an NMOS
-reset to VRST and an NMOS row select. The column foot completes the
+reset to VRST, a PMOS row select on the source side and a 60 fF sense
+capacitor beside its photodiode. The column foot completes the
 amplifier as a two-stage Miller amplifier whose NMOS source follower drives
 the 2 pF column line and feeds back to the foot's own PMOS half. The column
 gain is set by loop gain, so the spread of pixel source-follower gain that
@@ -49,7 +50,7 @@ Port                          Direction  Function
 ============================  =========  ==========================================
 sense0 .. sense15             analog     pixel sense nodes, one photodiode each
 rst0 .. rst15                 input      reset gates, driven to AVDD by the row drivers
-sel0 .. sel15                 input      row selects, driven to AVDD by the row drivers
+sel0 .. sel15                 input      row selects, low (0 V) to select, AVDD to deselect
 vrst                          input      reset level, 1.40 V at most
 ibias                         input      bias current, 5 uA into the pin
 shs, shr                      input      1.2 V sample phases from the sequencer
@@ -62,8 +63,8 @@ gnd                           supply     ground
 2.1 Block ports that differ from the plan
 -----------------------------------------
 
-Three block port lists grew while the first cut was designed. The column's
-own ports are unchanged.
+Four block port lists grew while the design was made. The column's own
+ports are unchanged.
 
 - col_amp has fb, the gate of the feedback PMOS, so that the loop can be
   broken by a Tian probe and the feedback can be taken at the far end of the
@@ -73,7 +74,19 @@ own ports are unchanged.
   pixel input and of the feedback PMOS sit on it, because with the wells on
   AVDD about 5 percent of the supply ripple reached the floating sense node.
 - pixel calls its well port nwell instead of avdd, since it ties nothing but
-  the input device's n-well.
+  the n-well of the input and select devices.
+- level_shifter has rail, a supply about 30 mV under AVDD (10 kOhm feed,
+  1.2 MOhm bleed, 1 pF) for every stage from the latch on and for the boot
+  switch's release inverter, whose avdd port is named rail. Edge coupling
+  lifts a high node a few millivolts over its supply for more than 1 ns, and
+  at a 3.6 V supply that alone would pass the 3.6 V device limit.
+
+The row select is a PMOS between ctail and the input device's source, so an
+unselected input device has no channel to ctail and a selection no longer
+kicks the sense node by the previous row's level. A select line is
+therefore low while its row is read. The sensor's row drivers take it to
+0 V to select and to AVDD otherwise, and the column foot's copy of the
+select has its gate tied to ground.
 
 3 Operating conditions
 ======================
@@ -152,15 +165,16 @@ a transient noise run.
 5.1 Selection kick
 ------------------
 
-While a pixel is not selected its input device conducts with a floating
-drain, so its gate is coupled to ctail by the whole channel. When its row is
-selected, ctail moves from the previous row's reset level to this pixel's
-level, and the sense node follows by about 0.17 of that step (0.2 V for a
-full-scale pixel, seen in the settling bench at tt). The readout is judged
-from the sense node on, so the frame figures include it, but a pixel
-integrated to 0.15 V reads near -0.05 V and clips. The usable photodiode
-swing is therefore about 15 percent smaller than 1.2 V, and the pixel's
-conversion gain carries the same factor.
+An unselected input device has its source cut from ctail by the select, so
+its channel is only the charge of an off device. When its row is selected,
+the inner node between select and input jumps to ctail and the sense node
+follows by a small share of that step. The gain bench prints the kick of
+the dark row and the selection factor k, the kick over the step of the
+inner node, at each corner (section 4). The readout is judged from the
+sense node on, so the kick adds a dark offset of a few millivolts, and its
+mismatch is part of the residual offset. A signal sample therefore reads
+the sense node scaled by 1/(1 - k), which differs from one by under one
+percent.
 
 5.2 Fold-back beyond full scale
 -------------------------------
@@ -174,8 +188,13 @@ pixel read signal-first. An anti-eclipse clamp is the first mode to add.
 5.3 Sense node and supply ripple
 --------------------------------
 
-The floating sense node keeps the ripple it held at its last RST fall. The
-CDS error of a row therefore depends on the ripple phase at that earlier
-reset as well as on the sampling phase. The rejection bench moves the
-previous reset by an eighth of the ripple period against the sampling
-phases, so both phases are swept.
+The floating sense node keeps the ripple it held at its last RST fall, both
+through the pixel's well and through the reset gate, whose high level is the
+analog supply. The CDS error of a row is therefore the sum of a term set by
+the ripple phase at the sampling and a term set by the phase at the
+previous reset. The rejection bench runs two groups whose previous resets
+lie a quarter of the ripple period apart, each reading four rows a quarter
+period apart, with the ripple on AVDD and the row-driver supply together.
+A least-squares fit of both terms gives their amplitudes, and the worst
+error is their sum. AVDD alone is run and printed too, and the row supply
+alone is taken as the difference of the two, since the paths add.

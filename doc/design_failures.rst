@@ -2,10 +2,10 @@
 Tsuru design failures and their fixes
 ==========================================
 
-Each failure below was met in a schematic simulation of the first cut, in
-the block benches run while designing (plain ngspice or single ``signoff
-sim`` runs), not in the sign-off run. The cause is given with the fix that
-cleared it.
+Each failure below was met while designing, in block benches (plain
+ngspice or single ``signoff sim`` runs at one corner), not in the sign-off
+run. Sections 1 to 4 hold the failures of the schematic, section 5 those of
+the drawn core. The cause is given with the fix that cleared it.
 
 1 Column foot and bias
 ======================
@@ -74,6 +74,61 @@ with its gate below ground. The reset samples stayed wrong for ten rows of
 the ramp bench. VBOOT now has a 2 pF reservoir and a 2 uA follower, and the
 benches release the sequencer 3 us after the supply ramp.
 
+1.9 Reset-gate ripple on the sense node
+---------------------------------------
+
+Once the rejection bench put the ripple on the row-driver supply as well as
+on AVDD and swept the previous reset over a whole period, the first cut read
+31.9 dB at tt (``signoff sim`` of psrr at tt, schematic), against 38.4 dB
+from the old cases. A fit of the two ripple terms gave 0.41 mV from the
+sampling phases and 0.86 mV held since the previous reset. The larger part
+was the reset NMOS, whose channel charge at the RST fall follows the ripple
+on its gate line and is split onto the floating sense node. A 60 fF MIM
+capacitor was added on the sense node and the reset device was cut to
+0.3 um by 0.6 um. With the source-side select the bench then read 39.8 dB at
+tt and 39.6 dB at ff_cold on the schematic and 38.7 dB at ff_cold with the
+extracted pixel, foot and bias (single ``signoff sim`` runs of psrr).
+
+1.10 Offset from the selection kick
+-----------------------------------
+
+With the select on the drain side, an unselected input device kept its
+channel to ctail, so selecting a row kicked its sense node by about 0.17 of
+the ctail step, and the mismatch of that step stayed in the output after
+CDS. The select moved to the source side as a PMOS driven low, so an
+unselected input device has no channel to ctail. The selection factor fell
+to 0.046 at tt and 0.020 at ss_hot, and the kick's spread from 0.8 to
+1.7 mV sigma to 0.45 to 0.62 mV (gain bench, 20 samples, schematic, before
+the sense capacitor was added).
+
+1.11 Gain spread from the select drop
+-------------------------------------
+
+With a 3 um select, the change of its drop over the range and its mismatch
+against the foot's copy gave a gain sigma of 0.0019 at tt (20 samples). The
+select and its copy in the foot were widened to 6 um, which about halved it.
+
+1.12 Reset overshoot and stage-2 headroom
+-----------------------------------------
+
+A full-scale rising step cut the pixel off, the mirror pulled cdrain to
+0.1 V, and its recovery through Cc lifted the column 0.23 V over VRST. At
+ss_cold stage 2 reached its rail (headroom -133 mV). A clamp NMOS now
+sources current into cdrain only below about 0.5 V, with its gate two
+diode drops above ground. The overshoot fell to 7 to 11 mV and the headroom
+to 304 mV or more (settle bench, schematic). A first clamp with 3 um diodes
+leaked 0.4 uA at rest and shifted the loop offset by 8.5 mV, so the diodes
+are 12 um wide.
+
+1.13 Well filter drained by its bypass gate
+-------------------------------------------
+
+The gate filter of the well bypass charged its 0.5 pF out of vwell after the
+bypass had turned off, which took vwell 24 mV low at ss_hot. The gate filter
+now runs from AVDD. The first rows after power-up still read up to 3 mV
+off at 105 C, because the reset channel's first sample after power-up is
+low and bright rows lag the sense node, so the well was not their cause.
+
 2 Level shifter and bootstrapped switch
 =======================================
 
@@ -111,6 +166,33 @@ device, and the level shifter makes clk lead both edges.
 The gate discharge device drained the top plate through the top-plate PMOS.
 It was made weaker than the bottom-plate reset.
 
+2.6 Nodes held over the supply
+------------------------------
+
+At ff_cold latch and inverter nodes of the level shifter sat 2 to 4 mV over
+AVDD for more than 1 ns, from edge coupling and the channel charge of the
+long pull-ups, and at the 3.6 V, -40 C crossing the held pair voltage read
+3.662 V. Every stage from the latch on, and the boot switch's release
+inverter, now runs from a rail about 30 mV under AVDD (10 kOhm feed,
+1.2 MOhm bleed, 1 pF).
+
+2.7 Battery dragged down at turn-off
+------------------------------------
+
+The falling release edge drove the floating pulldown node to -0.5 V and
+reopened XMpon, so XMtop dragged the battery's bottom plate down with the
+gate (3.81 V across XMbrst to clkb at ff_cold). XMpoff was widened to 2 um,
+and 20 fF on pulldown and on release absorb the edge kicks.
+
+2.8 Bottom plate and latch node below ground
+--------------------------------------------
+
+The falling topgate coupled into the floating battery at turn-on and took
+the bottom plate to -0.19 V, and a turning-off latch pull-down left its
+channel charge on the released latch node. A 50 fF capacitor on the bottom
+plate, half-size dummies on the latch nodes and 50 fF latch capacitors keep
+both within 80 mV of ground for well under 1 ns.
+
 3 Sample-and-hold buffer
 ========================
 
@@ -139,6 +221,23 @@ on the fold nodes speed the recovery.
 
 Wide fold-node clamps leaked at 105 C and gave -1.2 mV of systematic offset.
 Smaller clamps with the fold nodes 0.04 V lower leave -0.15 mV.
+
+3.5 Nulling resistor noise
+--------------------------
+
+The 34 kOhm nulling resistor put its noise on the output above the
+crossover, in proportion to its value times the output device's gm, and
+the two buffers gave 365 uV at ss_hot. Rz was cut to 15 kOhm on the o1
+side of Cc, Cc raised to 1.35 pF, a 0.5 pF output capacitor added and the
+output PMOS fed through a 300 kOhm, 0.5 pF filter. The buffers now give 227
+to 248 uV (noise bench at 105 C, schematic).
+
+3.6 Slow buffer slew kicks the sample
+-------------------------------------
+
+With Cc at 1.9 pF the buffer's slew ended after the column had settled, and
+the input pair's tail step then kicked Cs by about 2.4 mV, which pushed the
+signal settling at ss_hot to 0.85 us. Cc stops at 1.35 pF (0.61 us).
 
 4 Benches
 =========
@@ -185,3 +284,81 @@ ripple phase is now made by starting the sine 1.25 us earlier.
 The rejection bench first ran its seven cases in one deck with alterparam
 and reset, but d_cosim lost its Icarus ports at the reset and the run hung.
 Each case now runs as its own ngspice process from tsuru.psrr.
+
+4.6 Lit pixel left discharging in the rejection bench
+-----------------------------------------------------
+
+With the previous reset moved 2.5 us later, pixel 0 of the rejection bench
+kept its light after its row was read, reached zero bias and stopped the
+transient with a time step too small at the diode's internal node. Each
+light of that bench is now cut once its row has been read.
+
+4.7 Lights that reach a level
+-----------------------------
+
+A light that fades to a level kept pulling its pixel down after the reset,
+and at 105 C a level of 0.10 V stalled the kit's diode when the row was
+selected, because the PMOS select's gate edge drags the inner node and dips
+the sense node by about 12 mV. Each light is now cut after its signal
+sample, and the lowest level is 0.13 V. At 105 C dark current took 0.1 V
+off the ramp and settling steps, so those benches hold the reset lines
+until just before the first judged row.
+
+4.8 No operating point with the switch open
+-------------------------------------------
+
+The column loop and supply benches reached their operating point only by
+ngspice's transient fallback, because the sampling node floated with the
+switch open. A 1 GOhm resistor from the sampling node to the column stands
+for the held charge, the operating point converges, and the benches print
+the column's departure from the sense node, which a row holds to 10 mV.
+
+5 Drawn core
+============
+
+5.1 Generated devices came out incomplete
+-----------------------------------------
+
+While the layout script defined procedures with common names (units,
+label, rect, via), a generated device came out with no second contact, no
+well and no labels, and the kit's tap procedure broke. The script's own
+procedures were renamed (parts, port_label, paint_rect, via_at).
+
+5.2 Resistors missing from the extraction
+-----------------------------------------
+
+Magic writes rppd and rhigh without the EXTBlock layer and rhigh without
+nSD, so LVS found no resistors. Marks added to a GDS that Magic read and
+rewrote were lost, and the first marks covered only the resistor heads
+(Magic draws the body on PolyRes). layout/resistor_marks.py now marks each
+body and its heads in the segment's GDS, which the script reads back
+read-only.
+
+5.3 Well spacing
+----------------
+
+The kit's deck found NW.e1 (0.55 um of n-well around a thick-oxide n-tap
+against 0.62 um) and NW.b1, NBL.c and NBL.d (avdd and vwell wells 2.4 um
+apart). The enclosure is now 0.8 um and the gap between well groups 4.5 um.
+
+5.4 Wiring on the floating sense node
+-------------------------------------
+
+Adjacent tracks coupled sel to sense by 0.63 fF, and the full top plate of
+the sense capacitor faced the next pixel's by 0.27 fF. Reordered tracks and
+a narrow top-plate contact brought these to 0.06 and 0.12 fF, and a bus
+order of vrst, cdrain, gnd, ctail and nwell cut cdrain to ctail coupling
+from 1.69 to 0.04 fF a pixel.
+
+5.5 Pixel over its pitch
+------------------------
+
+The first drawn pixel was 15.1 um by 16.1 um, over the 10 um pitch. It was
+redrawn as a strip 5 um by 10 um with every bus running through at the
+pitch, so 16 pixels abut in a column, and the sense capacitor sits over it.
+
+5.6 Minimum metal area
+----------------------
+
+The kit's deck found M1.d and M2.d areas of 0.09 and 0.144 um2 on the reset
+device's pads. The pads got tails and a wider source pad.

@@ -172,3 +172,139 @@ The first cut brought out the findings below, which the plan did not have.
      - bypass gate filter cut from 8 us to 0.8 us
      - psrr bench, ripple started after the bypass turns off
      - rejection from 17 dB to 38.4 dB at tt (sim); fixed
+
+4 Review of the first cut
+=========================
+
+The first cut was read as a netlist, its column waveforms at tt were
+plotted, and every bench was checked against the definition of its row.
+The findings are listed below with their outcome. Unless a result says
+otherwise it comes from the extracted pixel, column foot and bias with the
+sample-and-hold as a schematic, in the whole sign-off run recorded in
+section 6 of the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 24 24 20 18
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Result
+   * - T1
+     - serious
+     - the held 1 ns pair voltage read 3.602 V at ff_cold, and the window hid a 3.81 V instantaneous peak (boot switch bottom plate) and 3.74 V held 0.2 ns (latch node)
+     - level-shifter stages on a rail 30 mV under AVDD; wider XMpoff and small capacitors on pulldown, release and the bottom plate; latch dummies; the peak printed as vpair_peak_v and held by the row switch_peak (3.7 V)
+     - stress bench at every corner and at the ss, -40 C, 3.6 V crossing
+     - @T1@
+   * - T2
+     - serious
+     - noise 475 to 490 uV; the buffers gave 365 uV and the tracking path was taken at the column line up to 1 GHz
+     - tracking path taken at the sampling capacitor with the switch on (its channel noise counted again in kT/C); buffer Rz 15 kOhm on the o1 side, Cc 1.35 pF, output capacitor, filtered output bias
+     - noise bench at every corner, each part printed
+     - @T2@
+   * - T3
+     - moderate
+     - the reset step overshot VRST by 0.23 V at tt and stage 2 reached its rail at ss_cold (-133 mV)
+     - drain-bus clamp in the column foot; stage2_headroom held by a row of the project (at least 0)
+     - settle bench, stage2_headroom_mv and reset_overshoot_mv
+     - @T3@
+   * - T4
+     - moderate
+     - loop_col and supply_ac reached their operating point only by the transient fallback
+     - 1 GOhm from the sampling node to the column for the held charge; the departure of the column from the sense node printed and held to 10 mV by two rows of the project
+     - loop_col, supply_ac, loop_core
+     - @T4@
+   * - T5
+     - moderate
+     - at 105 C the frame error fell with row index, and vwell sat 22 mV low until the sequencer started
+     - the well-bypass gate filter now runs from AVDD (it had drained vwell); the row errors did not move with it and come from the reset channel's first sample and the lag of bright rows
+     - column bench prints powerup_us and well_gap_mv
+     - @T5@
+   * - T6
+     - minor
+     - the rejection command ran its seven cases one after another, 670 s at one corner
+     - six cases side by side, one ngspice thread each; the row-supply diagnostic taken as both supplies minus AVDD alone
+     - CPU and wall-time record of the CI log
+     - @T6@
+   * - T7
+     - minor
+     - no transistor run reads a full-scale or saturated pixel in the frame
+     - not built yet; listed in signoff/pending
+     - column bench
+     - open
+   * - T8
+     - serious
+     - the ramp spanned 0.88 to 0.92 V, the gain rows 0.13 to 0.99 V and the settling step about 1.1 V, against a 1.2 V range
+     - lights that take each node to a set level and fade out above it; the ramp reads ten levels from 1.25 V to 0.13 V and fails under a 1.2 V span or nine reads; settling step of 1.2 V or more
+     - ramp, gain and settle benches at every corner
+     - @T8@
+   * - T9
+     - serious
+     - the previous reset moved over only 90 degrees of the ripple, and a two-term fit put the worst combination at 34.6 to 35.7 dB at ff_cold
+     - two groups of runs move the previous reset by a quarter period against four sampling phases; a least-squares fit of the sampling and held terms gives the worst pair, and the fit's residual must stay under 30 % of it
+     - psrr bench at every corner; tests/test_psrr.py
+     - @T9@
+   * - T10
+     - serious
+     - every judged rejection case kept the row-driver supply clean
+     - ripple on AVDD and the row supply together, in phase, in every judged case; AVDD alone printed; a 60 fF sense capacitor and a 0.3 um reset device against the reset gate's ripple injection
+     - psrr bench at every corner
+     - @T10@
+   * - T11
+     - serious
+     - the offset referred to the sense node after selection, and the selection kick's mismatch (0.8 to 1.7 mV sigma) stayed in the output unseen
+     - select on the source side as a PMOS driven low; offset taken as the dark output of a row that follows another, against its level before selection; the ramp's pixel follows a dark row
+     - gain bench, 20 samples at every corner; make mismatch
+     - @T11@
+   * - T12
+     - minor
+     - the loop measurement folded the low-frequency phase, so a loop with the wrong sign passed
+     - the measurement fails when the low-frequency loop phase is more than 90 degrees from zero, and a test expects that failure
+     - tests/test_loop.py; loop_col, loop_buf, loop_core
+     - the inverted loop fails in the test; the loops pass at every corner
+
+5 Review of the remaining plan
+==============================
+
+The remaining plan was read against the sign-off rules before the drawn
+core, the model and the logic were built. The findings that bear on the
+drawn core are closed below, and the others are carried by the pending
+list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Result
+   * - P1
+     - blocking
+     - a circuit fault patched into a drawn block's SPICE changes nothing that is simulated
+     - the circuit fault is planted in sh_buffer (a Cc entered as 3 um square), aimed at loop_buf; the layout fault is a patch to the core script
+     - @P1@
+   * - P2
+     - serious
+     - a model fixed at a gain of 1.000 meets model_gain
+     - the model takes measured slopes and is judged by an own row at 0.02 %
+     - not built yet; listed in signoff/pending with the model
+   * - P3
+     - serious
+     - at ff_cold an instantaneous 3.6 V bound leaves 0.1 mV for an edge
+     - the locked figure stays the held one, and the instantaneous peak is the own row switch_peak at 3.7 V
+     - @P3@
+   * - P4
+     - serious
+     - rejection at ff_cold had 9 uV of margin before extraction
+     - sense capacitor and smaller reset device; psrr run at ff_cold on the extracted pixel before every bench switched
+     - 38.7 dB at ff_cold on the extracted leaves in that run (``signoff sim`` of psrr, before the last pixel changes), then as T10
+   * - P5
+     - minor
+     - CI grows past 30 minutes with serial steps
+     - the crossings configuration lies outside signoff/; faults aim at loop_buf and the core's rule row; six rejection runs side by side
+     - @P5@

@@ -54,8 +54,11 @@ XCwell2 vwell gnd   cap_cmim w=57.7u l=57.7u ; 5 pF, corner near 10 kHz with Rwe
 * power-up bypass
 * A fast supply ramp would leave the well far behind the pixels' sources and
 * forward-bias them. Mwbp shorts the filter while its gate, a slower copy of
-* vwell, still lags, and is off (VSG = 0) once the well has settled.
-XRgate  vwell wgate gnd   rhigh    w=0.5u l=510u ; about 1.5 MOhm
+* avdd, still lags, and is off (VSG = 0) once the supply has settled. The
+* gate filter is fed from avdd, not from vwell, because charging Cgate out of
+* the well filter after Mwbp had closed left vwell 24 mV low at 105 C, to
+* recover over the 15 us of the filter through the first frame.
+XRgate  avdd  wgate gnd   rhigh    w=0.5u l=510u ; about 1.5 MOhm
 XCgate  wgate gnd   cap_cmim w=18.26u l=18.26u ; 0.5 pF, 0.8 us, off a few us after the ramp
 XMwbp   vwell wgate avdd  avdd  sg13_hv_pmos w=40u l=0.5u ng=1 as=16p ad=16p ps=80.8u pd=80.8u ; outruns the tail from avdd near 0.6 V
 

@@ -11,8 +11,8 @@ XMtailc ctail vbpc tail  avdd sg13_hv_pmos w=24.5u l=0.5u ng=1 as=9.8p  ad=9.8p 
 * feedback half, a copy of the pixel
 * The gate is its own port so the feedback can be taken at the far end of the
 * column line, and the well shares the pixels' filtered vwell.
-XMfb    fbdrain fb   ctail   vwell sg13_hv_pmos w=3u l=0.5u ng=1 as=1.2p ad=1.2p ps=6.8u pd=6.8u ; same as the pixel input
-XMfbsel fbdrain avdd mirror  gnd  sg13_hv_nmos w=1u l=0.6u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u ; same as the pixel select
+XMfbsel fbshared gnd ctail    vwell sg13_hv_pmos w=6u l=0.5u ng=1 as=2.4p  ad=1.5p  ps=12.8u pd=6.5u ; same as the pixel select, always on
+XMfb    mirror   fb  fbshared vwell sg13_hv_pmos w=3u l=0.5u ng=1 as=0.75p ad=1.2p  ps=3.5u  pd=6.8u ; same as the pixel input
 
 * mirror, diode on the feedback side
 XMmd    mirror mirror gnd gnd sg13_hv_nmos w=6u l=2u ng=1 as=2.4p ad=2.4p ps=12.8u pd=12.8u ; unit density, bus near 0.8 V
@@ -22,6 +22,16 @@ XMmo    cdrain mirror gnd gnd sg13_hv_nmos w=6u l=2u ng=1 as=2.4p ad=2.4p ps=12.
 * Same current density as the mirror, so the bus rests where the diode does.
 XMcs    stage2 cdrain gnd  gnd  sg13_hv_nmos w=8u  l=2u ng=1 as=3.2p ad=3.2p ps=16.8u pd=16.8u ; 8 uA at the mirror density
 XMload  stage2 vbp    avdd avdd sg13_hv_pmos w=16u l=2u ng=1 as=6.4p ad=6.4p ps=32.8u pd=32.8u ; 4 units of w=4u l=2u
+
+* drain-bus clamp, 1 uA
+* A full-scale rising step cuts the pixel off, so the mirror pulled cdrain to
+* 0.1 V and its recovery through Cc lifted the column 0.23 V over VRST. The
+* clamp sources current into cdrain only below about 0.5 V, two NMOS VGS
+* under its gate, so it tracks the mirror over corners and stays off at rest.
+XMcref  clamp  vbp    avdd   avdd sg13_hv_pmos w=2u l=2u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u ; 1 uA from vbp
+XMcd1   clamp  clamp  stack  gnd  sg13_hv_nmos w=12u l=2u ng=1 as=4.8p ad=4.8p ps=24.8u pd=24.8u ; wide diodes keep the clamp gate low
+XMcd2   stack  stack  gnd    gnd  sg13_hv_nmos w=12u l=2u ng=1 as=4.8p ad=4.8p ps=24.8u pd=24.8u ; near 1.37 V at tt
+XMclamp avdd   clamp  cdrain gnd  sg13_hv_nmos w=4u  l=2u ng=1 as=1.6p ad=1.6p ps=8.8u  pd=8.8u  ; leaks about 1 nA at rest, 105 C
 
 * Miller compensation, 1.2 pF
 XCc     cdrain zero cap_cmim w=28.3u l=28.3u ; UGF near 4 MHz, 10 V/us

@@ -46,12 +46,10 @@ Xreset   col shr outr vboot vbp vbn vddl avdd gnd   sh_channel
 * ------------------------------------------------------------------------------
 * Wire estimates
 * ------------------------------------------------------------------------------
-* The column line is the sensor's full-height line. The pixel buses run
-* 16 pitches of 10 um at 0.1 fF/um.
+* The column line is the sensor's full-height line. The pixel buses need no
+* estimate, because each drawn pixel carries its 10 um of every bus and the
+* benches simulate its extraction.
 
 Cline    col    gnd 2p
-Ctail    ctail  gnd 16f
-Cdrain   cdrain gnd 16f
-Cvrst    vrst   gnd 16f
 
 .ends column

@@ -4,15 +4,27 @@
 
 .subckt pixel sense vrst rst sel ctail cdrain nwell gnd
 
+* row select on the source side
+* The select is a PMOS between ctail and the input source, driven low to
+* select. An unselected input device then has no channel to ctail, so the
+* kick at selection no longer depends on the previous row's level. Its drop
+* changes over the range and its mismatch against the foot's copy becomes a
+* gain error, so it is twice the input's width.
+XMsel shared sel   ctail  nwell sg13_hv_pmos w=6u   l=0.5u ng=1 as=2.4p  ad=1.5p  ps=12.8u pd=6.5u ; drops 9 to 30 mV at 6 uA, ss_cold
+
 * input half
 * Kept to 1.5 um2 of gate, because its Cgb and Cgs couple well ripple onto
-* the floating 30 fF sense node. The n-well sits on the filtered nwell net.
-XMin  drain sense ctail  nwell sg13_hv_pmos w=3u   l=0.5u ng=1 as=1.2p  ad=1.2p  ps=6.8u pd=6.8u ; gm/ID near 7.5 at 6 uA
+* the floating sense node. The n-well sits on the filtered nwell net.
+XMin  cdrain sense shared nwell sg13_hv_pmos w=3u   l=0.5u ng=1 as=0.75p ad=1.2p  ps=3.5u  pd=6.8u ; gm/ID near 7.5 at 6 uA
 
 * reset to VRST, gate driven to avdd
-XMrst sense rst   vrst   gnd   sg13_hv_nmos w=0.6u l=0.6u ng=1 as=0.24p ad=0.24p ps=2u   pd=2u ; minimum rated for avdd on the gate
+XMrst sense  rst   vrst   gnd   sg13_hv_nmos w=0.3u l=0.6u ng=1 as=0.12p ad=0.12p ps=1.4u  pd=1.4u ; least channel charge at the length rated for avdd on the gate
 
-* row select on the drain side
-XMsel drain sel   cdrain gnd   sg13_hv_nmos w=1u   l=0.6u ng=1 as=0.4p  ad=0.4p  ps=2.8u pd=2.8u ; drops under 20 mV at 6 uA
+* sense capacitor
+* The reset gate is driven from the analog supply, so at each RST fall its
+* channel charge carries the supply ripple onto the floating node. 60 fF
+* over the 30 fF photodiode cuts that share by three, at the cost of a third
+* of the conversion gain.
+XCsense sense  gnd   cap_cmim w=6.32u l=6.32u ; 60 fF, over the pixel's transistors
 
 .ends pixel

@@ -37,11 +37,24 @@ XMclp2  gnd   gnd   f2    f2    sg13_hv_pmos w=1u   l=1u  ng=1  as=0.4p ad=0.4p 
 
 * output stage
 XMdrv   out   o1    gnd   gnd   sg13_hv_nmos w=20u  l=1u  ng=1  as=8p   ad=8p   ps=40.8u  pd=40.8u  ; weak inversion for gm, reaches 0.1 V out
-XMsrc   out   vbp   avdd  avdd  sg13_hv_pmos w=14u  l=2u  ng=1  as=5.6p ad=5.6p ps=28.8u  pd=28.8u  ; 7 uA sets the rising slew into 0.5 pF
+XMsrc   out   vbpf  avdd  avdd  sg13_hv_pmos w=14u  l=2u  ng=1  as=5.6p ad=5.6p ps=28.8u  pd=28.8u  ; 7 uA sets the rising slew
+XCout   out   gnd         cap_cmim w=18.26u l=18.26u                                                ; 0.5 pF, halves the output stage's kT/C-like noise
+
+* Source bias filter. Above the loop's crossover the output stage's current
+* noise reaches the output unsuppressed, so XMsrc takes vbp through a
+* 1 MHz low-pass referred to avdd.
+XRf     vbp   vbpf  gnd   rhigh    w=0.5u l=100u                                                    ; about 300 kOhm, no DC current
+XCf     vbpf  avdd        cap_cmim w=18.26u l=18.26u                                                ; 0.5 pF
 
 * Miller compensation
-XCc     cz    o1          cap_cmim w=23u l=23u                                                      ; 0.79 pF, about 6.5 MHz crossover
-XRz     out   cz    gnd   rppd     w=1u  l=130u                                                     ; 34 kOhm, left-half-plane zero near the crossover
+* Rz sits on the o1 side of Cc. Its noise reaches the output in proportion
+* to Rz gm(XMdrv), so it is kept within a few times 1/gm of XMdrv and the
+* crossover is lowered with Cc instead. The buffer tracks through its whole
+* phase and only the pedestal settles after the sample. Cc is not made
+* larger because a slower slew ends after the column has settled, and the
+* input pair's tail step then kicks the sampling capacitor by a few mV.
+XCc     out   cz          cap_cmim w=30u l=30u                                                      ; 1.35 pF, crossover near 2.7 MHz and 2.7 V/us at ss_hot
+XRz     cz    o1    gnd   rppd     w=1u  l=60u                                                      ; about 15 kOhm, zero near the crossover for 56 deg at ff_cold
 
 * local bias
 XMbsnk  vgn   vbp   avdd  avdd  sg13_hv_pmos w=1u   l=2u  ng=1  as=0.4p ad=0.4p ps=2.8u   pd=2.8u   ; 0.5 uA reference

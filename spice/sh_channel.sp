@@ -4,8 +4,8 @@
 
 .subckt sh_channel col phase out vboot vbp vbn vddl avdd gnd
 
-Xshift  phase clk clkb vddl avdd gnd            level_shifter
-Xswitch col cs clk clkb vboot avdd gnd          boot_switch
+Xshift  phase clk clkb rail vddl avdd gnd       level_shifter
+Xswitch col cs clk clkb vboot rail gnd          boot_switch
 
 * sampling capacitor, 1 pF: kT/C share of the noise budget
 Xcs     cs gnd cap_cmim w=25.82u l=25.82u

@@ -90,6 +90,18 @@ def test_mean_power_of_known_supplies():
         frame.mean_power(time, supplies, 5e-6, 20e-6)
 
 
+def test_well_gap_either_sign():
+    time = np.linspace(0, 10e-6, 1001)
+    avdd = np.full_like(time, 3.0)
+    low = 3.0 - np.where((time > 4e-6) & (time < 6e-6), 0.024, 0.001)
+    assert frame.well_gap(time, avdd, low, 1e-6, 9e-6) == pytest.approx(0.024)
+    high = 3.0 + np.where((time > 4e-6) & (time < 6e-6), 0.012, 0.001)
+    assert frame.well_gap(time, avdd, high, 1e-6, 9e-6) == pytest.approx(0.012)
+    assert frame.well_gap(time, avdd, low, 7e-6, 9e-6) == pytest.approx(0.001)
+    with pytest.raises(MeasureError):
+        frame.well_gap(time, avdd, low, 5e-6, 12e-6)
+
+
 def test_settle_time_of_known_step():
     time = np.linspace(0, 10e-6, 10001)
     target = np.full_like(time, 1.4)
@@ -109,6 +121,8 @@ def test_main_reads_files_and_fails_on_garbage(tmp_path, capsys):
     write_table(tmp_path / "frame.txt", time, shs, shr, outr, outs, col, vrst, *senses)
     write_table(tmp_path / "power.txt", time, np.full_like(time, 3.3), np.full_like(time, -100e-6),
                 np.full_like(time, 1.2), np.zeros_like(time))
+    vwell = 3.3 - 0.004 * np.exp(-time / 5e-6)
+    write_table(tmp_path / "well.txt", time, np.full_like(time, 3.3), vwell)
     status = frame.main([str(tmp_path), "--start", str(START), "--init", "3e-6"])
     out = capsys.readouterr().out
     assert status == 0, out
@@ -116,6 +130,11 @@ def test_main_reads_files_and_fails_on_garbage(tmp_path, capsys):
     assert float(printed["power_uw"]) == pytest.approx(330, rel=1e-3)
     assert float(printed["frame_err_pct"]) == pytest.approx(100 * 1e-3 / 1.2, rel=0.1)
     assert float(printed["powerup_us"]) == pytest.approx(1.39, abs=0.01)
+    assert float(printed["well_gap_mv"]) == pytest.approx(4 * np.exp(-START / 5e-6), rel=1e-3)
+
+    (tmp_path / "well.txt").unlink()
+    assert frame.main([str(tmp_path), "--start", str(START), "--init", "3e-6"]) == 1
+    write_table(tmp_path / "well.txt", time, np.full_like(time, 3.3), vwell)
 
     (tmp_path / "power.txt").write_text("1 2 3\n4 five 6\n")
     assert frame.main([str(tmp_path), "--start", str(START), "--init", "3e-6"]) == 1

@@ -40,10 +40,33 @@ def test_three_pole_gain_margin(ngspice):
     assert 5 < gm < 20
 
 
-def test_positive_feedback_is_not_a_margin(ngspice):
-    folder = ngspice("loop_ideal.cir", replace={"CASE": "flip", "in fbin {gain}": "in fbin {-gain}"})
-    pm, _, _ = loop.case_margins(folder, "flip")
-    assert pm > 180
+def test_positive_feedback_is_not_a_margin(ngspice, tmp_path):
+    folder = ngspice("loop_ideal.cir", folder=tmp_path, replace={"CASE": "flip", "in fbin {gain}": "in fbin {-gain}"})
+    with pytest.raises(MeasureError, match="lowest frequency"):
+        loop.case_margins(folder, "flip")
+    assert loop.main([str(folder)]) == 1
+
+
+def test_negative_margins_of_an_unstable_loop():
+    frequency = np.logspace(1, 9, 8001)
+    gain = 1000 / (1 + 1j * frequency / 1e3) / (1 + 1j * frequency / 1e5) ** 2
+    pm, gm, _ = loop.margins(frequency, gain)
+    expected_pm, expected_gm = analytic(1000, [1e3, 1e5, 1e5])
+    assert pm == pytest.approx(expected_pm, abs=0.5)
+    assert gm == pytest.approx(expected_gm, abs=0.3)
+    assert pm < 0 and gm < 0
+
+
+def test_phase_window_at_the_lowest_frequency():
+    frequency = np.logspace(1, 9, 801)
+    gain = 1000 / (1 + 1j * frequency / 1e3) / (1 + 1j * frequency / 1e7)
+    pm, _, _ = loop.margins(frequency, gain)
+    assert 0 < pm < 180
+    for turn in (100, -100, 180):
+        with pytest.raises(MeasureError):
+            loop.margins(frequency, gain * np.exp(1j * math.radians(turn)))
+    pm_lead, _, _ = loop.margins(frequency, gain * np.exp(1j * math.radians(80)))
+    assert pm_lead == pytest.approx(pm + 80, abs=0.5)
 
 
 @pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])

@@ -124,6 +124,14 @@ def mean_power(time, supplies, start, stop):
     return float(np.trapezoid(total, t) / (stop - start))
 
 
+def well_gap(time, avdd, vwell, start, stop):
+    """Largest |avdd - vwell| (V) over [start, stop]."""
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise MeasureError("well window outside the run")
+    window = (time >= start) & (time <= stop)
+    return float(np.max(np.abs(avdd[window] - vwell[window])))
+
+
 def settle_time(time, wave, target, band, stop):
     """Last instant before `stop` at which `wave` is outside target +/- band."""
     window = time <= stop
@@ -153,6 +161,8 @@ def main(argv=None):
         frame_stop = results[-1]["reset_at"] + 0.4e-6
         power = mean_power(p_time, [(p_waves[0], p_waves[1]), (p_waves[2], p_waves[3])],
                            args.start, frame_stop)
+        w_time, (avdd, vwell) = read_table(folder / "well.txt", 2)
+        gap = well_gap(w_time, avdd, vwell, args.start, frame_stop)
     except (MeasureError, OSError, ValueError) as error:
         print(f"frame: {error}", file=sys.stderr)
         return 1
@@ -161,6 +171,7 @@ def main(argv=None):
               f"  error {r['error'] * 1e3:7.2f} mV")
     print(f"* power-up: column within 10 mV of VRST {powerup * 1e6:.2f} us after the ramp starts")
     print_figure("powerup_us", powerup * 1e6)
+    print_figure("well_gap_mv", gap * 1e3)
     print_figure("reset_dark_bright_mv", 1e3 * dark_bright_step(results, levels))
     print_figure("frame_err_pct", frame_error_pct(results))
     print_figure("power_uw", power * 1e6)

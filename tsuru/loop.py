@@ -12,6 +12,8 @@ import numpy as np
 
 from tsuru.waves import MeasureError, print_figure, read_table
 
+LOW_FREQUENCY_PHASE = 90.0
+
 
 def tian_loop_gain(v_run, i_run):
     """Loop gain T from the voltage-injection and current-injection runs.
@@ -27,10 +29,12 @@ def tian_loop_gain(v_run, i_run):
 def margins(frequency, loop_gain):
     """Phase margin (deg) at |T| = 1 and gain margin (dB) at -180 deg.
 
-    The loop must start above unity gain and cross it once going down.
-    Gain margin is taken where the phase lag first reaches 180 degrees
-    above the crossover; with no such point in the sweep it is that of
-    the highest frequency swept.
+    The loop must start above unity gain, within 90 degrees of zero phase,
+    and cross unity once going down.
+    Gain margin is taken where the phase lag first passes 180 degrees
+    above the crossover, or below it when the lag at the crossover is
+    already beyond 180 degrees; with no such point in the sweep it is that
+    of the highest frequency swept.
     """
     magnitude = np.abs(loop_gain)
     if magnitude[0] <= 1.0:
@@ -42,21 +46,30 @@ def margins(frequency, loop_gain):
     log_f = np.log10(frequency)
     log_m = np.log10(magnitude)
     fraction = (0.0 - log_m[k - 1]) / (log_m[k] - log_m[k - 1])
+    # A negative-feedback loop gain starts near 0 degrees (T = +A) and lags
+    # from there. Near 180 degrees the feedback has the wrong sign, and no
+    # fold of the phase makes that a margin.
     phase = np.unwrap(np.angle(loop_gain))
-    # DC phase of a negative-feedback loop gain is 0 (T = +A); lag grows
-    phase = phase - 2 * math.pi * round(phase[0] / (2 * math.pi))
+    start = math.degrees(phase[0])
+    if abs(start) > LOW_FREQUENCY_PHASE:
+        raise MeasureError(f"loop phase {start:.0f} deg at the lowest frequency, "
+                           f"not within {LOW_FREQUENCY_PHASE:.0f} deg of zero")
     phase_cross = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
     pm = 180.0 + math.degrees(phase_cross)
 
     lag = -np.degrees(phase)
-    beyond = np.nonzero(lag >= 180.0)[0]
-    beyond = beyond[beyond >= k - 1]
-    if len(beyond) == 0:
+    passes = np.nonzero((lag[:-1] < 180.0) & (lag[1:] >= 180.0))[0] + 1
+    later = passes[passes >= k]
+    if len(later):
+        j = later[0]
+    elif pm <= 0.0 and len(passes):
+        # already past 180 degrees at the crossover: the margin is negative
+        j = passes[-1]
+    else:
+        j = None
+    if j is None:
         gm = -20.0 * math.log10(magnitude[-1])
     else:
-        j = beyond[0]
-        if j == 0:
-            raise MeasureError("phase lag already 180 degrees at the lowest frequency")
         share = (180.0 - lag[j - 1]) / (lag[j] - lag[j - 1])
         log_mag = log_m[j - 1] + share * (log_m[j] - log_m[j - 1])
         gm = -20.0 * log_mag

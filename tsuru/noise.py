@@ -54,12 +54,13 @@ def ktc(capacitance, temperature_c):
 def estimate(track, buffer, capacitance, temperature_c):
     """Input-referred rms estimate (V) and its parts.
 
-    track and buffer are (frequency, output density) of the tracking path
-    at the column line and of one buffer at its output. The column gain is
-    near unity, so each is referred to the sense node as it stands.
+    track is (frequency, output density) of the tracking path at the
+    sampling capacitor with the switch on, buffer that of one buffer at its
+    output. The column gain is near unity, so each is referred to the
+    sense node as it stands.
     """
     parts = {
-        "amplifier, CDS-weighted": integrate(*track, delay=CDS_DELAY),
+        "tracking path at Cs, CDS-weighted": integrate(*track, delay=CDS_DELAY),
         "two buffers": 2.0 * integrate(*buffer),
         "kT/C of two capacitors": 2.0 * ktc(capacitance, temperature_c),
     }
@@ -76,15 +77,22 @@ def main(argv=None):
     try:
         if temperature is None:
             raise MeasureError("SIGNOFF_TEMP is not set")
-        f_track, (track,) = read_table(folder / "noise_track.txt", 1)
-        f_buffer, (buffer,) = read_table(folder / "noise_buffer.txt", 1)
+        f_track, (track, switch) = read_table(folder / "noise_track.txt", 2)
+        f_buffer, (buffer, resistor) = read_table(folder / "noise_buffer.txt", 2)
         total, parts = estimate((f_track, track), (f_buffer, buffer), args.cs,
                                 float(temperature))
+        switch_share = integrate(f_track, switch, delay=CDS_DELAY)
+        resistor_share = integrate(f_buffer, resistor)
+        if not resistor_share > 0.0:
+            raise MeasureError("the buffer's rppd resistor gives no noise in .noise")
     except (MeasureError, OSError, ValueError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
     for name, value in parts.items():
         print(f"* {name}: {math.sqrt(value) * 1e6:.1f} uV rms")
+    print(f"* switch channel inside the tracking part, counted again in kT/C: "
+          f"{math.sqrt(switch_share) * 1e6:.1f} uV rms")
+    print(f"* nulling resistor (rppd) of one buffer: {math.sqrt(resistor_share) * 1e6:.1f} uV rms")
     print("* estimate from .noise plus kT/C, not a transient noise run")
     print_figure("vin_est_uv", total * 1e6)
     return 0

@@ -15,9 +15,11 @@ from tsuru.waves import MeasureError, crossings, print_figure, read_table, value
 ACCURACY = 1e-3
 QUIET = 50e-9
 STAGE2_LOAD = 0.2
+STEP_LEAD = 50e-9
 
 
-def settling_time(time, wave, start, stop, accuracy=ACCURACY, full_scale=FULL_SCALE):
+def settling_time(time, wave, start, stop, accuracy=ACCURACY, full_scale=FULL_SCALE,
+                  least_step=None, lead=STEP_LEAD):
     """Time from `start` until `wave` stays within accuracy of full scale.
 
     The final value is the level at `stop`. The step is final minus the
@@ -31,10 +33,15 @@ def settling_time(time, wave, start, stop, accuracy=ACCURACY, full_scale=FULL_SC
     window = (time >= start) & (time <= stop)
     t = time[window]
     deviation = wave[window] - final
-    far = int(np.argmax(np.abs(deviation)))
-    step = -float(deviation[far])
-    if abs(step) < 0.5 * full_scale:
-        raise MeasureError(f"step of {step * 1e3:.1f} mV is no full-scale step")
+    # The step is taken from `lead` before the phase start, because the row
+    # is selected on the same clock edge and the sense node moves at once.
+    early = (time >= max(start - lead, time[0])) & (time <= stop)
+    early_deviation = wave[early] - final
+    far = int(np.argmax(np.abs(early_deviation)))
+    step = -float(early_deviation[far])
+    least_step = 0.5 * full_scale if least_step is None else least_step
+    if abs(step) < least_step:
+        raise MeasureError(f"step of {step * 1e3:.1f} mV is less than {least_step * 1e3:.0f} mV")
     band = accuracy * full_scale
     outside = np.nonzero(np.abs(deviation) > band)[0]
     settled = float(t[outside[-1] + 1]) if len(outside) else float(t[0])
@@ -58,6 +65,26 @@ def slew_rate(time, wave, start, stop):
     return abs(0.8 * step) / (high[0] - low[0])
 
 
+def reset_overshoot(time, held, sense, release_drop=0.01):
+    """Largest excess of the held level over the sense node while RST is high.
+
+    The count starts once the held level has first fallen below the sense
+    node, because the phase opens with the previous row's reset level still
+    held. RST is taken to fall where the sense node first drops
+    `release_drop` below its highest level, because its feedthrough would
+    read as excess.
+    """
+    excess = held - sense
+    below = np.nonzero(excess < 0)[0]
+    if len(below) == 0:
+        raise MeasureError("the held level never meets the sense node in the reset phase")
+    first = int(below[0])
+    top = first + int(np.argmax(sense[first:]))
+    fallen = np.nonzero(sense[top:] < sense[top] - release_drop)[0]
+    stop = top + int(fallen[0]) if len(fallen) else len(sense)
+    return float(np.max(excess[first:stop]))
+
+
 def phase_window(time, phase, index):
     """Start (rise) and end (fall) of the index-th closing of a phase."""
     rises = phase_rises(time, phase)
@@ -75,6 +102,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Settling of the signal and reset samples")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--row", type=int, required=True, help="closing index of the judged row")
+    parser.add_argument("--min-step", type=float, default=None, help="least step (V)")
     args = parser.parse_args(argv)
     try:
         time, (shs, shr, held_signal, held_reset, gate, avdd, sense) = read_table(
@@ -83,12 +111,14 @@ def main(argv=None):
         for name, phase, held in (("signal", shs, held_signal), ("reset", shr, held_reset)):
             start, stop = phase_window(time, phase, args.row)
             # against the sense node, so that its own slow drift is no error
-            results[name] = settling_time(time, held - sense, start, stop)
+            results[name] = settling_time(time, held - sense, start, stop,
+                                          least_step=args.min_step)
             window = (time >= start) & (time <= stop)
             if name == "signal":
                 slope = slew_rate(time, gate, start, stop)
             else:
                 headroom = np.min(avdd[window] - gate[window]) - STAGE2_LOAD
+                overshoot = reset_overshoot(time[window], held[window], sense[window])
     except (MeasureError, OSError) as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1
@@ -96,6 +126,7 @@ def main(argv=None):
         print(f"* {name}: step {step * 1e3:.1f} mV settles to 0.1% in {seconds * 1e9:.1f} ns")
     print_figure("gate_slope_v_per_us", slope * 1e-6)
     print_figure("stage2_headroom_mv", headroom * 1e3)
+    print_figure("reset_overshoot_mv", overshoot * 1e3)
     print_figure("signal_us", results["signal"][0] * 1e6)
     print_figure("reset_us", results["reset"][0] * 1e6)
     return 0

@@ -69,8 +69,17 @@ def held_maximum(time, difference, hold=HOLD, grid=GRID):
     return float(minimum[k]), float(t[k])
 
 
-def pair_stress(vectors, devices, hold=HOLD):
-    """Worst held pair voltage over the devices, with where and when."""
+def instant_maximum(time, difference):
+    """Largest |difference| at any time point of the run."""
+    magnitude = np.abs(np.asarray(difference, dtype=float))
+    if len(magnitude) == 0:
+        raise MeasureError("empty run")
+    k = int(np.argmax(magnitude))
+    return float(magnitude[k]), float(time[k])
+
+
+def pair_stress(vectors, devices, measure=held_maximum):
+    """Worst pair voltage over the devices by `measure`, with where and when."""
     time = vectors.get("time")
     if time is None:
         raise MeasureError("raw file has no time vector")
@@ -87,7 +96,7 @@ def pair_stress(vectors, devices, hold=HOLD):
         for (a, wa), (b, wb) in itertools.combinations(zip(nets, waves), 2):
             if a == b:
                 continue
-            value, when = held_maximum(time, wa - wb, hold)
+            value, when = measure(time, wa - wb)
             if value > worst[0]:
                 worst = (value, f"{path} ({model}) {a} to {b}", when)
     if worst[1] is None:
@@ -109,12 +118,16 @@ def main(argv=None):
         if not devices:
             raise MeasureError(f"no devices under {', '.join(args.instance)}")
         vectors = read_raw(Path(args.folder) / "stress.raw")
-        value, where, when = pair_stress(vectors, devices)
+        held = pair_stress(vectors, devices, held_maximum)
+        peak = pair_stress(vectors, devices, instant_maximum)
     except (MeasureError, OSError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
-    print(f"* {len(devices)} devices; worst {value:.3f} V across {where} at {when * 1e6:.3f} us")
-    print_figure("vpair_max_v", value)
+    print(f"* {len(devices)} devices")
+    for label, (value, where, when) in (("held 1 ns", held), ("instantaneous", peak)):
+        print(f"* {label}: {value:.3f} V across {where} at {when * 1e6:.4f} us")
+    print_figure("vpair_max_v", held[0])
+    print_figure("vpair_peak_v", peak[0])
     return 0
 
 

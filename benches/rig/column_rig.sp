@@ -68,37 +68,48 @@ Rline   drive line 2k
 Cline   line 0 0.5p
 .ends row_line
 
-Xrowsel0  dsel0  sel0  vrow gnd   row_line
+* The select devices are PMOS, on with their line low. The sequencer's
+* sel_line stays active high and this driver inverts it, so a selected line
+* sits at 0 V and takes no ripple from the row supply.
+.subckt row_select logic line supply
+Alevel  [logic] [level] to_level
+.model to_level dac_bridge out_low=0 out_high=1 t_rise=2n t_fall=2n
+Bdrive  drive 0 v=(1 - v(level))*v(supply)
+Rline   drive line 2k
+Cline   line 0 0.5p
+.ends row_select
+
+Xrowsel0  dsel0  sel0  vrow       row_select
 Xrowrst0  drst0  rst0  vrow initl row_line
-Xrowsel1  dsel1  sel1  vrow gnd   row_line
+Xrowsel1  dsel1  sel1  vrow       row_select
 Xrowrst1  drst1  rst1  vrow initl row_line
-Xrowsel2  dsel2  sel2  vrow gnd   row_line
+Xrowsel2  dsel2  sel2  vrow       row_select
 Xrowrst2  drst2  rst2  vrow initl row_line
-Xrowsel3  dsel3  sel3  vrow gnd   row_line
+Xrowsel3  dsel3  sel3  vrow       row_select
 Xrowrst3  drst3  rst3  vrow initl row_line
-Xrowsel4  dsel4  sel4  vrow gnd   row_line
+Xrowsel4  dsel4  sel4  vrow       row_select
 Xrowrst4  drst4  rst4  vrow initl row_line
-Xrowsel5  dsel5  sel5  vrow gnd   row_line
+Xrowsel5  dsel5  sel5  vrow       row_select
 Xrowrst5  drst5  rst5  vrow initl row_line
-Xrowsel6  dsel6  sel6  vrow gnd   row_line
+Xrowsel6  dsel6  sel6  vrow       row_select
 Xrowrst6  drst6  rst6  vrow initl row_line
-Xrowsel7  dsel7  sel7  vrow gnd   row_line
+Xrowsel7  dsel7  sel7  vrow       row_select
 Xrowrst7  drst7  rst7  vrow initl row_line
-Xrowsel8  dsel8  sel8  vrow gnd   row_line
+Xrowsel8  dsel8  sel8  vrow       row_select
 Xrowrst8  drst8  rst8  vrow initl row_line
-Xrowsel9  dsel9  sel9  vrow gnd   row_line
+Xrowsel9  dsel9  sel9  vrow       row_select
 Xrowrst9  drst9  rst9  vrow initl row_line
-Xrowsel10 dsel10 sel10 vrow gnd   row_line
+Xrowsel10 dsel10 sel10 vrow       row_select
 Xrowrst10 drst10 rst10 vrow initl row_line
-Xrowsel11 dsel11 sel11 vrow gnd   row_line
+Xrowsel11 dsel11 sel11 vrow       row_select
 Xrowrst11 drst11 rst11 vrow initl row_line
-Xrowsel12 dsel12 sel12 vrow gnd   row_line
+Xrowsel12 dsel12 sel12 vrow       row_select
 Xrowrst12 drst12 rst12 vrow initl row_line
-Xrowsel13 dsel13 sel13 vrow gnd   row_line
+Xrowsel13 dsel13 sel13 vrow       row_select
 Xrowrst13 drst13 rst13 vrow initl row_line
-Xrowsel14 dsel14 sel14 vrow gnd   row_line
+Xrowsel14 dsel14 sel14 vrow       row_select
 Xrowrst14 drst14 rst14 vrow initl row_line
-Xrowsel15 dsel15 sel15 vrow gnd   row_line
+Xrowsel15 dsel15 sel15 vrow       row_select
 Xrowrst15 drst15 rst15 vrow initl row_line
 
 * ------------------------------------------------------------------------------

@@ -11,30 +11,26 @@ Xbias   ibias vbp vbpc vbn vbnc vboot vwell avdd 0 bias
 * Selected pixel 0 and 15 idle pixels
 * ------------------------------------------------------------------------------
 
-Vrow    row    0     {vdd}
-Rsel    row    sel   2k
+* The row driver holds a selected line at 0 V and the others at avdd.
+Rsel    0      sel   2k
 Csel    sel    0     0.5p
 
-Xpixel0  sense0 vrst 0 sel ctail cdrain vwell 0 pixel
-Xpixel1  vrst  vrst 0 0   ctail cdrain vwell 0 pixel
-Xpixel2  vrst  vrst 0 0   ctail cdrain vwell 0 pixel
-Xpixel3  vrst  vrst 0 0   ctail cdrain vwell 0 pixel
-Xpixel4  vrst  vrst 0 0   ctail cdrain vwell 0 pixel
-Xpixel5  vrst  vrst 0 0   ctail cdrain vwell 0 pixel
-Xpixel6  vrst  vrst 0 0   ctail cdrain vwell 0 pixel
-Xpixel7  vrst  vrst 0 0   ctail cdrain vwell 0 pixel
-Xpixel8  vrst  vrst 0 0   ctail cdrain vwell 0 pixel
-Xpixel9  vrst  vrst 0 0   ctail cdrain vwell 0 pixel
-Xpixel10 vrst  vrst 0 0   ctail cdrain vwell 0 pixel
-Xpixel11 vrst  vrst 0 0   ctail cdrain vwell 0 pixel
-Xpixel12 vrst  vrst 0 0   ctail cdrain vwell 0 pixel
-Xpixel13 vrst  vrst 0 0   ctail cdrain vwell 0 pixel
-Xpixel14 vrst  vrst 0 0   ctail cdrain vwell 0 pixel
-Xpixel15 vrst  vrst 0 0   ctail cdrain vwell 0 pixel
-
-* bus wires, 16 pixels of 10 um at 0.1 fF/um
-Cwtail  ctail  0 16f
-Cwdrain cdrain 0 16f
+Xpixel0  sense0 vrst 0 sel  ctail cdrain vwell 0 pixel
+Xpixel1  vrst  vrst 0 avdd ctail cdrain vwell 0 pixel
+Xpixel2  vrst  vrst 0 avdd ctail cdrain vwell 0 pixel
+Xpixel3  vrst  vrst 0 avdd ctail cdrain vwell 0 pixel
+Xpixel4  vrst  vrst 0 avdd ctail cdrain vwell 0 pixel
+Xpixel5  vrst  vrst 0 avdd ctail cdrain vwell 0 pixel
+Xpixel6  vrst  vrst 0 avdd ctail cdrain vwell 0 pixel
+Xpixel7  vrst  vrst 0 avdd ctail cdrain vwell 0 pixel
+Xpixel8  vrst  vrst 0 avdd ctail cdrain vwell 0 pixel
+Xpixel9  vrst  vrst 0 avdd ctail cdrain vwell 0 pixel
+Xpixel10 vrst  vrst 0 avdd ctail cdrain vwell 0 pixel
+Xpixel11 vrst  vrst 0 avdd ctail cdrain vwell 0 pixel
+Xpixel12 vrst  vrst 0 avdd ctail cdrain vwell 0 pixel
+Xpixel13 vrst  vrst 0 avdd ctail cdrain vwell 0 pixel
+Xpixel14 vrst  vrst 0 avdd ctail cdrain vwell 0 pixel
+Xpixel15 vrst  vrst 0 avdd ctail cdrain vwell 0 pixel
 
 * ------------------------------------------------------------------------------
 * Column foot, line and sampling capacitor
@@ -49,3 +45,7 @@ Cline   col    0      2p
 XMsw    col    swgate samp 0 sg13_hv_nmos w=1u l=0.6u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 Vswgate swgate 0      {swgate}
 XCs     samp   0      cap_cmim w=25.82u l=25.82u
+
+* With the switch open, samp had no DC path and every operating point fell
+* back to ngspice's transient one. 1 GOhm stands for the held charge.
+Rhold   samp   col    1G
