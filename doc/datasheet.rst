@@ -116,48 +116,104 @@ opens at 42, and the next stage reads OUTR minus OUTS from tick 42 to 50.
 4 Results
 =========
 
-The figures below come from one whole ``signoff run signoff/tsuru.toml`` of
-the first cut, made by ``.ci/run`` in a clean clone, on the schematic
-netlists with every block as transistors. Gain and offset are taken over 20
-mismatch samples at each corner.
+The figures below come from ``signoff sim signoff/tsuru.toml`` runs of
+every bench at each corner, one sample without mismatch, with the pixel,
+column foot and bias simulated as their extracted layouts (capacitance
+only) and the sample-and-hold as its schematic. The tt column is one run of
+all benches at tt, the other three one run at ss_hot, ss_cold and ff_cold.
+Gain spread and offset sigma need mismatch samples and are given in section
+4.1.
 
 ==============================  ==========  ========  ========  ========  ========
 Figure                          Limit       tt        ss_hot    ss_cold   ff_cold
 ==============================  ==========  ========  ========  ========  ========
-frame error (% FS)              3.0         0.056     0.26      0.040     0.041
-power (uW)                      400 at tt   293       258       265       332
-nonlinearity (% FS)             1.0         0.133     0.160     0.164     0.144
-signal settling (us)            1.0         0.340     0.258     0.351     0.306
-reset settling (us)             1.0         0.666     0.689     0.679     0.641
-gain, mean                      0.98-1.01   1.0007    1.0015    1.0005    1.0004
-gain, 3 sigma                               0.0008    0.0009    0.0010    0.0007
-offset sigma (mV)               1.5         0.72      0.75      0.71      0.71
-rejection (dB)                  36          38.4      39.7      41.8      36.1
-row-supply rejection (dB)       printed     38.4      35.2      37.7      43.6
-noise at 105 C (uV rms)         450         481       475       475       490
-switch stress (V)               3.6         3.30      3.18      3.44      3.602
-column loop PM (deg)            45          83.3      82.0      91.0      82.8
-column loop GM (dB)             10          19.0      20.8      16.2      17.7
-buffer loop PM (deg)            45          72.5      73.7      79.6      69.6
-buffer loop GM (dB)             10          19.7      22.4      16.8      17.4
-VBOOT (V)                       printed     1.76      1.76      1.94      1.73
+frame error (% FS)              3.0         0.022     0.026     0.023     0.052
+power (uW)                      400 at tt   315       277       280       362
+nonlinearity (% FS)             1.0         0.0029    0.0023    0.0035    0.0031
+signal settling (us)            1.0         0.569     0.676     0.475     0.497
+reset settling (us)             1.0         0.619     0.625     0.612     0.605
+gain, no mismatch               0.98-1.01   0.9999    1.0002    0.9999    0.9999
+rejection (dB)                  36          38.9      39.6      39.5      38.6
+AVDD alone (dB)                 printed     48.4      50.3      53.3      45.5
+row supply alone (dB)           printed     39.9      40.4      40.0      40.7
+noise at 105 C (uV rms)         450         382       366       366       401
+switch stress, 1 ns (V)         3.6         3.300     3.041     3.219     3.600
+switch peak (V)                 3.7         3.329     3.045     3.294     3.644
+column loop PM (deg)            45          80.1      79.0      88.3      79.6
+column loop GM (dB)             10          17.1      18.6      14.8      15.8
+buffer loop PM (deg)            45          58.8      60.0      65.1      56.2
+buffer loop GM (dB)             10          33.1      36.1      30.0      30.3
+stage-2 headroom (mV)           0           662       340       305       994
+reset overshoot (mV)            printed     14.5      17.4      5.3       14.7
+selection kick, dark (mV)       printed     -3.72     1.22      -5.24     -4.90
+selection factor k              printed     0.0071    0.0009    0.0086    0.0086
+sense-node coupling (%)         1.0         0.19      0.15      0.12      0.25
 VBOOT over 3.0 to 3.6 V (mV)    50          6.5       6.7       6.3       6.3
-sense-node coupling (%)         1.0         0.015     0.48      0.010     0.77
 ==============================  ==========  ========  ========  ========  ========
 
-Two rows are unmet. The noise estimate is about 30 uV over its limit,
-because the two buffers give 369 uV over their own bandwidth against 150 uV
-budgeted. The switch stress at ff_cold is 1.9 mV over 3.6 V, on the output
-inverter of the level shifter, whose output is kicked just above AVDD for
-more than 1 ns. The stretch rows are missed for reset settling (0.64 to
-0.69 us against 0.5 us) and for rejection (36.1 dB against 46 dB).
+Every binding row above is met at every corner. The stretch rows are missed
+for signal settling at ss_hot (0.68 us against 0.5 us), for reset settling
+(0.61 to 0.63 us) and for rejection (38.6 to 39.6 dB against 46 dB). The
+switch stress at ff_cold is the supply itself (3.5999 V at the IP's AVDD
+pin, after the bench's 1 Ohm feed), so no node is held above AVDD. The
+noise figure is an estimate from .noise plus kT/C, not a transient noise
+run, and it counts the sampling switch's channel noise twice (in the
+tracking path and in kT/C), which overstates it.
 
-The stage-2 output of the column foot comes within 0.2 V of AVDD while RST
-is high at ss_cold (the settling bench prints -133 mV of margin there),
-because the column overshoots VRST by about 0.12 V in the reset step. The
-samples still settle in time, but the margin of the headroom table is gone
-at that corner. The noise figure is an estimate from .noise plus kT/C, not
-a transient noise run.
+The stress figure is the largest voltage across any terminal pair of a
+sample-and-hold device held for 1 ns or more. The peak is the largest
+instantaneous value of the same voltages, judged by a row of the project at
+3.7 V, because an edge on a 3.6 V rail always overshoots it for a moment.
+
+4.1 Mismatch
+------------
+
+Gain and offset over 20 mismatch samples at each corner are listed below,
+from ``signoff sim signoff/tsuru.toml gain --samples 20`` at each corner
+with the extracted pixel, foot and bias. The offset is the dark output
+after CDS of a row that follows a bright one, referred to its sense level
+before selection, so it holds the selection kick and both buffers.
+
+==============================  ==========  ========  ========  ========  ========
+Figure                          Limit       tt        ss_hot    ss_cold   ff_cold
+==============================  ==========  ========  ========  ========  ========
+offset sigma (mV)               1.5         0.77      0.80      0.75      0.75
+offset mean (mV)                printed     -3.77     0.71      -5.23     -4.93
+gain, mean + 3 sigma            1.01        1.0022    1.0023    1.0021    1.0022
+gain, mean - 3 sigma            0.98        0.9972    0.9978    0.9972    0.9972
+==============================  ==========  ========  ========  ========  ========
+
+Most of the offset sigma is the static offset between the two buffers
+(0.78 to 0.84 mV on the dark row), and the selection kick adds 0.13 to
+0.18 mV sigma. The ff_cold offset mean is taken over the first ten samples.
+A run of 300 mismatch samples (make mismatch) has not completed for this
+design, so doc/mismatch.log does not exist yet.
+
+4.2 Drawn core
+--------------
+
+The drawn core (col_amp, bias and pixels 0 and 1, from layout/core.tcl) is
+clean in the kit's DRC deck and matches its schematic in LVS. Its own
+configuration, signoff/core.toml, judges the column loop on the extracted
+core with all 14 further pixels extracted too. The figures below come from
+one ``signoff run signoff/core.toml``.
+
+==============================  ==========  ========  ========  ========
+Figure                          Limit       tt        ss_hot    ff_cold
+==============================  ==========  ========  ========  ========
+column loop PM (deg)            45          79.8      78.7      79.2
+column loop GM (dB)             printed     17.0      18.5      15.7
+operating point (mV)            10          0.14      0.15      0.14
+==============================  ==========  ========  ========  ========
+
+The pixel is drawn at the 10 um pitch as a strip of 5 um by 10 um that
+carries its length of every bus, with the 60 fF sense capacitor over it,
+and 16 such pixels abut in a column. The photodiode, which the benches
+model, takes the rest of the pitch. Each extracted pixel adds about 6.2 fF
+to ctail and 5.2 fF to cdrain, and its sense node carries 3.5 fF of wiring.
+The sense capacitor's plate covers 2.5 um of the photodiode's half of the
+pitch. The LU.b and wide-line spacing rules are also measured on the core's
+GDS by tsuru/rules.py, with no violation.
 
 5 Behaviour to note
 ===================

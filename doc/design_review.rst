@@ -6,9 +6,10 @@ The plan was reviewed before any circuit existed, and a second review of
 the plan added four cases. Each finding is kept below with its failing case,
 its severity, the fix or the reason for none, and the run that covers it.
 Results name the run and say whether they come from the schematic, the
-model or an extracted layout. Every result so far is from the schematic.
-Runs marked sim are single ``signoff sim`` runs of one bench; runs marked
-signoff run are the whole run of ``signoff/tsuru.toml`` on the first cut.
+model or an extracted layout. In sections 1 to 3, runs marked sim are
+single ``signoff sim`` runs of one bench and runs marked signoff run are the
+whole run of ``signoff/tsuru.toml`` on the first cut, all on the schematic.
+Sections 4 and 5 name their own runs.
 
 1 First review
 ==============
@@ -137,7 +138,7 @@ was then run on the first cut, and the table below gives the outcome.
      - nonlinearity is not rerun on the extracted core
      - the ramp bench joins the benches rerun on the extracted core, at every corner
      - ramp bench
-     - not built yet: the core is not drawn, and the pending item core holds it
+     - 0.0023 to 0.0035 % FS over the four corners on the extracted pixel, foot and bias (section 4 runs); fixed
 
 3 Findings of the first cut
 ===========================
@@ -157,9 +158,9 @@ The first cut brought out the findings below, which the plan did not have.
    * - N1
      - serious
      - selecting a row drops its sense node by about 0.17 of the ctail step, so a pixel integrated to 0.15 V reads below the column's range
-     - none yet; the datasheet states the smaller photodiode swing
-     - settle and column benches keep lit pixels 0.2 V higher
-     - 0.2 to 0.25 V drop at tt and ss_hot (sim); open
+     - select on the source side as a PMOS, so an unselected input device has no channel to ctail (T11)
+     - gain bench prints select_kick_mv and selection_factor; ramp reads down to 0.13 V
+     - kick -5.2 to 1.2 mV over the four corners (section 4 runs, extracted); fixed
    * - N2
      - serious
      - at ss_cold a switch closed before VBOOT had settled, its battery pulled VBOOT to 0.8 V, and the next switch turned on with its gate below ground for ten rows
@@ -180,8 +181,8 @@ The first cut was read as a netlist, its column waveforms at tt were
 plotted, and every bench was checked against the definition of its row.
 The findings are listed below with their outcome. Unless a result says
 otherwise it comes from the extracted pixel, column foot and bias with the
-sample-and-hold as a schematic, in the whole sign-off run recorded in
-section 6 of the datasheet.
+sample-and-hold as a schematic, in the single ``signoff sim`` runs of every
+bench at each corner that section 4 of the datasheet lists.
 
 .. list-table::
    :header-rows: 1
@@ -198,37 +199,37 @@ section 6 of the datasheet.
      - the held 1 ns pair voltage read 3.602 V at ff_cold, and the window hid a 3.81 V instantaneous peak (boot switch bottom plate) and 3.74 V held 0.2 ns (latch node)
      - level-shifter stages on a rail 30 mV under AVDD; wider XMpoff and small capacitors on pulldown, release and the bottom plate; latch dummies; the peak printed as vpair_peak_v and held by the row switch_peak (3.7 V)
      - stress bench at every corner and at the ss, -40 C, 3.6 V crossing
-     - @T1@
+     - held 3.041 to 3.600 V (ff_cold is AVDD itself), peak 3.045 to 3.644 V over the four corners; at the ss, -40 C, 3.6 V crossing 3.59993 V held and 3.654 V peak (schematic, single run)
    * - T2
      - serious
      - noise 475 to 490 uV; the buffers gave 365 uV and the tracking path was taken at the column line up to 1 GHz
      - tracking path taken at the sampling capacitor with the switch on (its channel noise counted again in kT/C); buffer Rz 15 kOhm on the o1 side, Cc 1.35 pF, output capacitor, filtered output bias
      - noise bench at every corner, each part printed
-     - @T2@
+     - 366 to 401 uV at 105 C over the four corners; buffers 227 to 248 uV, tracking path 260 to 289 uV
    * - T3
      - moderate
      - the reset step overshot VRST by 0.23 V at tt and stage 2 reached its rail at ss_cold (-133 mV)
      - drain-bus clamp in the column foot; stage2_headroom held by a row of the project (at least 0)
      - settle bench, stage2_headroom_mv and reset_overshoot_mv
-     - @T3@
+     - headroom 305 to 994 mV, overshoot 5 to 17 mV over the four corners
    * - T4
      - moderate
      - loop_col and supply_ac reached their operating point only by the transient fallback
      - 1 GOhm from the sampling node to the column for the held charge; the departure of the column from the sense node printed and held to 10 mV by two rows of the project
      - loop_col, supply_ac, loop_core
-     - @T4@
+     - operating points of loop_col, supply_ac and loop_core converge without the fallback; departure 0.08 to 0.15 mV at every corner
    * - T5
      - moderate
      - at 105 C the frame error fell with row index, and vwell sat 22 mV low until the sequencer started
      - the well-bypass gate filter now runs from AVDD (it had drained vwell); the row errors did not move with it and come from the reset channel's first sample and the lag of bright rows
      - column bench prints powerup_us and well_gap_mv
-     - @T5@
+     - vwell within 3.6 to 4.4 mV of AVDD over the frame (well_gap_mv); frame error 0.022 to 0.052 % FS; power-up 1.7 to 1.9 us
    * - T6
      - minor
      - the rejection command ran its seven cases one after another, 670 s at one corner
      - six cases side by side, one ngspice thread each; the row-supply diagnostic taken as both supplies minus AVDD alone
      - CPU and wall-time record of the CI log
-     - @T6@
+     - six runs side by side; the CPU and wall time of the whole run is in the CI log
    * - T7
      - minor
      - no transistor run reads a full-scale or saturated pixel in the frame
@@ -240,25 +241,25 @@ section 6 of the datasheet.
      - the ramp spanned 0.88 to 0.92 V, the gain rows 0.13 to 0.99 V and the settling step about 1.1 V, against a 1.2 V range
      - lights that take each node to a set level and fade out above it; the ramp reads ten levels from 1.25 V to 0.13 V and fails under a 1.2 V span or nine reads; settling step of 1.2 V or more
      - ramp, gain and settle benches at every corner
-     - @T8@
+     - ramp spans 1.25 V in ten reads at every corner, nonlinearity 0.0023 to 0.0035 % FS; settling steps 1.24 V or more
    * - T9
      - serious
      - the previous reset moved over only 90 degrees of the ripple, and a two-term fit put the worst combination at 34.6 to 35.7 dB at ff_cold
      - two groups of runs move the previous reset by a quarter period against four sampling phases; a least-squares fit of the sampling and held terms gives the worst pair, and the fit's residual must stay under 30 % of it
      - psrr bench at every corner; tests/test_psrr.py
-     - @T9@
+     - fit residual under 12 uV against 0.5 to 0.6 mV of worst error
    * - T10
      - serious
      - every judged rejection case kept the row-driver supply clean
      - ripple on AVDD and the row supply together, in phase, in every judged case; AVDD alone printed; a 60 fF sense capacitor and a 0.3 um reset device against the reset gate's ripple injection
      - psrr bench at every corner
-     - @T10@
+     - 38.6 to 39.6 dB over the four corners, the row supply alone 40.0 to 40.7 dB and AVDD alone 45.5 to 53.3 dB
    * - T11
      - serious
      - the offset referred to the sense node after selection, and the selection kick's mismatch (0.8 to 1.7 mV sigma) stayed in the output unseen
      - select on the source side as a PMOS driven low; offset taken as the dark output of a row that follows another, against its level before selection; the ramp's pixel follows a dark row
      - gain bench, 20 samples at every corner; make mismatch
-     - @T11@
+     - selection factor 0.0009 to 0.0086, dark kick -5.2 to 1.2 mV; offset sigma 0.75 to 0.80 mV over 20 samples at each corner (datasheet section 4.1)
    * - T12
      - minor
      - the loop measurement folded the low-frequency phase, so a loop with the wrong sign passed
@@ -287,7 +288,7 @@ list.
      - blocking
      - a circuit fault patched into a drawn block's SPICE changes nothing that is simulated
      - the circuit fault is planted in sh_buffer (a Cc entered as 3 um square), aimed at loop_buf; the layout fault is a patch to the core script
-     - @P1@
+     - the fault drives loop_buf to -33 deg of phase margin at tt and -35.5 deg at ff_cold (``signoff sim`` on a patched copy), and signoff run plants it
    * - P2
      - serious
      - a model fixed at a gain of 1.000 meets model_gain
@@ -297,7 +298,7 @@ list.
      - serious
      - at ff_cold an instantaneous 3.6 V bound leaves 0.1 mV for an edge
      - the locked figure stays the held one, and the instantaneous peak is the own row switch_peak at 3.7 V
-     - @P3@
+     - switch_peak 3.644 V at ff_cold, met
    * - P4
      - serious
      - rejection at ff_cold had 9 uV of margin before extraction
@@ -307,4 +308,4 @@ list.
      - minor
      - CI grows past 30 minutes with serial steps
      - the crossings configuration lies outside signoff/; faults aim at loop_buf and the core's rule row; six rejection runs side by side
-     - @P5@
+     - the CPU and wall time of the whole run is in the CI log

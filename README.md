@@ -26,37 +26,40 @@ OUTS.
 
 ## Results
 
-The table below lists the figures of one whole `signoff run
-signoff/tsuru.toml` of the first cut, made by `.ci/run` in a clean clone, at
-the four corners on the schematic netlists with every block as transistors.
-The worst corner is given, and `doc/datasheet.rst` has each corner.
+The table below lists the worst corner of single `signoff sim` runs of every
+bench at tt, ss_hot, ss_cold and ff_cold, with the pixel, column foot and
+bias simulated as their extracted layouts (capacitance only) and the
+sample-and-hold as its schematic. Gain and offset come from 20 mismatch
+samples at each corner. `doc/datasheet.rst` has each corner, and the CI log
+holds the figures of the whole `signoff run`.
 
 | Figure (row) | Limit | Result, worst corner | Met |
 |---|---|---|---|
-| 16-row frame error at tt (frame_typical) | 1.5 % FS | 0.056 % FS | yes |
-| 16-row frame error, every corner (frame) | 3.0 % FS | 0.26 % FS at ss_hot | yes |
-| Column power at tt (power) | 400 uW | 293 uW (the four corners: 258 to 332 uW) | yes |
-| Nonlinearity, 1.2 V range (nonlinearity) | 1.0 % FS | 0.16 % FS at ss_cold | yes |
-| Signal sample settling to 0.1 % (settling_signal) | 1.0 us | 0.35 us at ss_cold | yes |
-| Reset sample settling to 0.1 % (settling_reset) | 1.0 us | 0.69 us at ss_hot | yes |
-| Column gain, mean +/- 3 sigma, 20 samples (gain) | 0.98 to 1.01 | 1.0015 +/- 0.0009 at ss_hot | yes |
-| Residual offset sigma, 20 samples (offset) | 1.5 mV | 0.75 mV at ss_hot | yes |
-| AVDD ripple rejection, worst phase (rejection) | 36 dB | 36.1 dB at ff_cold | yes |
-| Input-referred noise estimate at 105 C (noise) | 450 uV rms | 490 uV rms at ff_cold | no |
-| Largest device pair voltage, sample-and-hold (switch_stress) | 3.6 V | 3.602 V at ff_cold | no |
-| Column loop phase and gain margin | 45 deg, 10 dB | 82.0 deg, 16.2 dB | yes |
-| Buffer loop phase and gain margin | 45 deg, 10 dB | 69.6 deg, 16.8 dB | yes |
+| 16-row frame error at tt (frame_typical) | 1.5 % FS | 0.022 % FS | yes |
+| 16-row frame error, every corner (frame) | 3.0 % FS | 0.052 % FS at ff_cold | yes |
+| Column power at tt (power) | 400 uW | 315 uW (the four corners: 277 to 362 uW) | yes |
+| Nonlinearity, 1.25 V ramp (nonlinearity) | 1.0 % FS | 0.0035 % FS at ss_cold | yes |
+| Signal sample settling to 0.1 % (settling_signal) | 1.0 us | 0.68 us at ss_hot | yes |
+| Reset sample settling to 0.1 % (settling_reset) | 1.0 us | 0.63 us at ss_hot | yes |
+| Column gain, mean +/- 3 sigma, 20 samples (gain) | 0.98 to 1.01 | 0.9972 to 1.0023 | yes |
+| Residual offset sigma, 20 samples (offset) | 1.5 mV | 0.80 mV at ss_hot | yes |
+| Ripple on AVDD and row supply, worst phases (rejection) | 36 dB | 38.6 dB at ff_cold | yes |
+| Input-referred noise estimate at 105 C (noise) | 450 uV rms | 401 uV rms at ff_cold | yes |
+| Largest device pair voltage held 1 ns (switch_stress) | 3.6 V | 3.5999 V at ff_cold (AVDD itself) | yes |
+| Column loop phase and gain margin | 45 deg, 10 dB | 79.0 deg, 14.8 dB | yes |
+| Buffer loop phase and gain margin | 45 deg, 10 dB | 56.2 deg, 30.0 dB | yes |
+| Drawn core: DRC, LVS, loop margin on the extracted core | clean, matched, 45 deg | clean, matched, 78.7 deg | yes |
 | Model agreement, sequencer bench, reset test, flow | see specification | not built yet | no |
 
-Every open item, with its measured figure and reason, is listed in
-`signoff/pending`, which CI prints.
+Every open item, with its reason, is listed in `signoff/pending`, which CI
+prints.
 
 ## Setting up and running
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13
-(with libvvp), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy
-and pytest (`requirements.txt`), and `signoff`, the sign-off command of this
-project's machines. Only a run whose last line reads SIGNOFF PASS is signed
+(with libvvp), Magic 8.3 with Netgen, the IHP SG13G2 kit under `$PDK_ROOT`,
+Python 3.11 with numpy, pytest and klayout (`requirements.txt`), and
+`signoff`, the sign-off command of this project's machines. Only a run whose last line reads SIGNOFF PASS is signed
 off. OPEN means that every failure is on the pending list.
 
 ```
@@ -65,21 +68,25 @@ make column      # the whole column at tt, prints the 16-row frame
 make test        # what CI runs: unit tests, signoff run, CPU record, pending list
 ```
 
-Other targets run one bench at one corner (`make ramp`, `make psrr`, `make
-noise`, `make settle`, `make stress`, `make gain`, `make loops`, with
+`make layout` draws the core (pixel, column foot and bias) with Magic into
+`build/layout`, and every bench then simulates the extracted pixel, foot and
+bias. Other targets run one bench at one corner (`make ramp`, `make psrr`,
+`make noise`, `make settle`, `make stress`, `make gain`, `make loops`, with
 `CORNER=ss_hot` and so on). `make mismatch` runs gain and offset over 300
-mismatch samples at every corner and records the result in
-`doc/mismatch.log`. That run (about 13 CPU hours) has not been made yet, so
-the file does not exist.
+mismatch samples (`MISMATCH_CORNERS=ss_hot` for one corner) and records the
+result in `doc/mismatch.log`. `make crossings` runs each block's shortest
+bench at the corner crossings of `benches/crossings.toml` and records the
+result in `doc/crossings.log`. Both logs keep their failures.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one block a file, hand-written SPICE subcircuits |
+| `layout/` | the Magic script of the drawn core and its helpers |
 | `rtl/` | the CDS sequencer |
 | `benches/` | ngspice decks, the shared column rig and the d_cosim wrapper |
 | `tsuru/` | measurements of the benches (Python) |
 | `tests/` | unit tests of the measurements, cases in `tests/cases/` |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `signoff/` | sign-off configurations (the column, the drawn core), locked limits and the pending list |
 | `doc/` | datasheet, design review, design failures |
