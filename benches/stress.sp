@@ -9,9 +9,13 @@ Tsuru stress: sample-and-hold channels through full-scale cycles
 
 * Rows 0 and 2 swing full scale and rows 1 and 3 stay dark. After dark row
 * 3 an rst_n pulse restarts the frame, which reads row 0 again at full
-* scale. Each light stops once its row is read.
-Iphoto0 sense0 gnd pwl(0 52n 7.6u 52n 7.61u 0 15u 0 15.01u 35n 16.5u 35n 16.51u 0)
-Iphoto2 sense2 gnd pwl(0 15n 12.6u 15n 12.61u 0)
+* scale. Each light stops once its row is read, and fades out between
+* 0.20 V and 0.15 V on its node, because with bcs capacitors or at ff and
+* 105 C a plain current took the node to zero bias, where the kit's diode
+* stalls the transient.
+Bphoto0 sense0 gnd i=((time < 7.6u ? 52n : 0) + (time > 15u && time < 16.5u ? 35n : 0))
++                  * min(1, max(v(sense0) - 0.15, 0) / 0.05)
+Bphoto2 sense2 gnd i=(time < 12.6u ? 15n : 0) * min(1, max(v(sense2) - 0.15, 0) / 0.05)
 
 .control
 tran 2n 21.2u

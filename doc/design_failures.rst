@@ -362,3 +362,17 @@ pitch, so 16 pixels abut in a column, and the sense capacitor sits over it.
 
 The kit's deck found M1.d and M2.d areas of 0.09 and 0.144 um2 on the reset
 device's pads. The pads got tails and a wider source pad.
+
+4.9 Stress bench stalled at two crossings
+-----------------------------------------
+
+In the crossings run (doc/crossings.log) the stress bench stopped at
+ff_hot_3v0 and ss_hot_bcs with a time step too small at pixel 0's diode,
+because its light, a plain current sized for the 88 fF node, took the node
+to zero bias with the smaller bcs capacitors or the larger dark current of
+a fast process at 105 C. The lights of that bench now fade out between
+0.20 V and 0.15 V. A rerun of the stress bench at both crossings and at
+ff_cold and ss_cold read 2.9999, 3.0472, 3.5999 and 3.2187 V held and at
+most 3.644 V peak (``signoff sim benches/crossings.toml stress``,
+extracted leaves). The fast, hot, low-supply case is kept as the row
+switch_stress_ff_hot of signoff/tsuru.toml.
