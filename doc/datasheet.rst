@@ -215,6 +215,36 @@ The sense capacitor's plate covers 2.5 um of the photodiode's half of the
 pitch. The LU.b and wide-line spacing rules are also measured on the core's
 GDS by tsuru/rules.py, with no violation.
 
+4.3 Corner crossings
+--------------------
+
+The shortest bench of each block (vboot for the bias, loop_col for the
+pixel and foot, loop_buf for the buffer, stress for the level shifter and
+switch) was run once outside CI at the crossings that the operating ranges
+allow, by make crossings from benches/crossings.toml, with the extracted
+pixel, foot and bias. doc/crossings.log holds that run, failures included.
+
+=============  =======  ========  ======  =========  ===============  ==========  ==========  ======
+Crossing       Process  AVDD (V)  T (C)   Passives   Stress held (V)  Peak (V)    Column PM   Buf PM
+=============  =======  ========  ======  =========  ===============  ==========  ==========  ======
+ss_cold_3v6    ss       3.6       -40     wcs        3.5999           3.653       89.1        65.2
+ff_hot_3v0     ff       3.0       105     bcs        2.9999 (rerun)   3.032       70.2        53.5
+sf_cold        sf       3.3       -40     typ        3.2999           3.332       83.6        60.3
+sf_hot         sf       3.3       105     typ        3.2999           3.321       74.5        56.8
+fs_cold        fs       3.3       -40     typ        3.2999           3.337       84.8        61.2
+fs_hot         fs       3.3       105     typ        3.2999           3.326       75.7        56.9
+ss_hot_bcs     ss       3.0       105     bcs        3.0472 (rerun)   3.047       69.4        52.4
+ff_cold_wcs    ff       3.6       -40     wcs        3.5999           3.648       91.0        65.7
+=============  =======  ========  ======  =========  ===============  ==========  ==========  ======
+
+Every row holds at every crossing. The stress bench stopped at ff_hot_3v0
+and ss_hot_bcs in the logged run, because its light took pixel 0's node to
+zero bias, where the kit's diode stalls the transient. The bench's lights
+now fade out above 0.15 V, and the two figures marked rerun come from
+``signoff sim benches/crossings.toml stress`` at those crossings after that
+change. The lowest column-loop gain margin is 13.3 dB (ff_cold_wcs), and
+VBOOT stays flat within 6.8 mV over 3.0 to 3.6 V at every crossing.
+
 5 Behaviour to note
 ===================
 

@@ -199,7 +199,7 @@ bench at each corner that section 4 of the datasheet lists.
      - the held 1 ns pair voltage read 3.602 V at ff_cold, and the window hid a 3.81 V instantaneous peak (boot switch bottom plate) and 3.74 V held 0.2 ns (latch node)
      - level-shifter stages on a rail 30 mV under AVDD; wider XMpoff and small capacitors on pulldown, release and the bottom plate; latch dummies; the peak printed as vpair_peak_v and held by the row switch_peak (3.7 V)
      - stress bench at every corner and at the ss, -40 C, 3.6 V crossing
-     - held 3.041 to 3.600 V (ff_cold is AVDD itself), peak 3.045 to 3.644 V over the four corners; at the ss, -40 C, 3.6 V crossing 3.59993 V held and 3.654 V peak (schematic, single run)
+     - held 3.041 to 3.600 V (ff_cold is AVDD itself), peak 3.045 to 3.644 V over the four corners; at the ss, -40 C, 3.6 V crossing 3.5999 V held and 3.653 V peak (make crossings, doc/crossings.log)
    * - T2
      - serious
      - noise 475 to 490 uV; the buffers gave 365 uV and the tracking path was taken at the column line up to 1 GHz
