@@ -2,8 +2,8 @@
 
 Tsuru is the active-column readout of one column of a 3.3 V line-scan image
 sensor, built from transistors on IHP SG13G2. Each pixel holds only the PMOS
-input half of a unity-gain amplifier, with an NMOS reset to VRST and an NMOS
-row select. The column foot closes the loop as a two-stage Miller amplifier
+input half of a unity-gain amplifier, with an NMOS reset to VRST, a PMOS row
+select on the input's source side and a 60 fF sense capacitor. The column foot closes the loop as a two-stage Miller amplifier
 whose NMOS source follower drives the 2 pF column line, so the column gain is
 set by loop gain rather than by a pixel source follower. A bootstrapped
 pseudo-differential sample-and-hold takes the signal and then the reset level
@@ -14,11 +14,11 @@ OUTS.
 ```
              pixel (x16)                       column foot                  sample-and-hold (x2)
  sense --+-- Mrst(n) -- VRST          +------------------------------+
-   |     |                ctail  -----| Mfb(p) half, tail current    |    +-----------------------------+
-  PD     +-- Min(p) gate              | NMOS mirror (diode on Mfb)   |    | level shifter (1.2 V->AVDD) |
- (bench)     Min source -- ctail      | stage 2: NMOS common source  |    | boot switch -- Cs 1 pF      |--> OUTS
-             Min drain -- Msel(n) --  | NMOS source follower --------+-col-| buffer (unity gain)         |--> OUTR
-                          cdrain -----| Cc, Rz between cdrain, stage 2|    +-----------------------------+
+   |     +-- Csense 60 fF   ctail ----| Mfb(p) half, tail current    |    +-----------------------------+
+  PD     +-- Min(p) gate      |       | NMOS mirror (diode on Mfb)   |    | level shifter (1.2 V->AVDD) |
+ (bench)     Min source -- Msel(p)    | stage 2: NMOS common source  |    | boot switch -- Cs 1 pF      |--> OUTS
+             Min drain ---- cdrain ---| NMOS source follower --------+-col-| buffer (unity gain)         |--> OUTR
+                                      | Cc, Rz between cdrain, stage 2|    +-----------------------------+
                                       +------------------------------+
  IBIAS -- bias (cascoded mirror) -- vbp vbpc vbn vbnc vboot vwell
  clk, rst_n -- cds_sequencer (1.2 V) -- row[3:0] sel rst (sensor row drivers), shs shr (level shifters)
