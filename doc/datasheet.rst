@@ -186,8 +186,8 @@ gain, mean - 3 sigma            0.98        0.9972    0.9978    0.9972    0.9972
 Most of the offset sigma is the static offset between the two buffers
 (0.78 to 0.84 mV on the dark row), and the selection kick adds 0.13 to
 0.18 mV sigma. The ff_cold offset mean is taken over the first ten samples.
-A run of 300 mismatch samples (make mismatch) has not completed for this
-design, so doc/mismatch.log does not exist yet.
+A run of 300 mismatch samples (make mismatch) has not been run to its end
+on this design, so doc/mismatch.log does not exist yet.
 
 4.2 Drawn core
 --------------

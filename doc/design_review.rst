@@ -258,7 +258,7 @@ bench at each corner that section 4 of the datasheet lists.
      - serious
      - the offset referred to the sense node after selection, and the selection kick's mismatch (0.8 to 1.7 mV sigma) stayed in the output unseen
      - select on the source side as a PMOS driven low; offset taken as the dark output of a row that follows another, against its level before selection; the ramp's pixel follows a dark row
-     - gain bench, 20 samples at every corner; make mismatch
+     - gain bench, 20 samples at every corner; make mismatch (300 samples, not run yet)
      - selection factor 0.0009 to 0.0086, dark kick -5.2 to 1.2 mV; offset sigma 0.75 to 0.80 mV over 20 samples at each corner (datasheet section 4.1)
    * - T12
      - minor
