@@ -121,8 +121,9 @@ every bench at each corner, one sample without mismatch, with the pixel,
 column foot and bias simulated as their extracted layouts (capacitance
 only) and the sample-and-hold as its schematic. The tt column is one run of
 all benches at tt, the other three one run at ss_hot, ss_cold and ff_cold.
-Gain spread and offset sigma need mismatch samples and are given in section
-4.1.
+The whole ``signoff run`` that ``.ci/run`` then made in a clean clone gave
+the same figures. Gain spread and offset sigma need mismatch samples and
+are given in section 4.1.
 
 ==============================  ==========  ========  ========  ========  ========
 Figure                          Limit       tt        ss_hot    ss_cold   ff_cold
@@ -169,23 +170,24 @@ instantaneous value of the same voltages, judged by a row of the project at
 ------------
 
 Gain and offset over 20 mismatch samples at each corner are listed below,
-from ``signoff sim signoff/tsuru.toml gain --samples 20`` at each corner
-with the extracted pixel, foot and bias. The offset is the dark output
+from the whole ``signoff run signoff/tsuru.toml`` that ``.ci/run`` made in
+a clean clone, with the extracted pixel, foot and bias. The offset is the dark output
 after CDS of a row that follows a bright one, referred to its sense level
 before selection, so it holds the selection kick and both buffers.
 
 ==============================  ==========  ========  ========  ========  ========
 Figure                          Limit       tt        ss_hot    ss_cold   ff_cold
 ==============================  ==========  ========  ========  ========  ========
-offset sigma (mV)               1.5         0.77      0.80      0.75      0.75
-offset mean (mV)                printed     -3.77     0.71      -5.23     -4.93
+offset sigma (mV)               1.5         0.765     0.797     0.748     0.748
 gain, mean + 3 sigma            1.01        1.0022    1.0023    1.0021    1.0022
 gain, mean - 3 sigma            0.98        0.9972    0.9978    0.9972    0.9972
 ==============================  ==========  ========  ========  ========  ========
 
-Most of the offset sigma is the static offset between the two buffers
-(0.78 to 0.84 mV on the dark row), and the selection kick adds 0.13 to
-0.18 mV sigma. The ff_cold offset mean is taken over the first ten samples.
+Single ``signoff sim`` runs of the same 20 samples, with the buffer and
+sense voltages read at the sample instants, show that most of the offset
+sigma is the static offset between the two buffers (0.78 to 0.84 mV on the
+dark row) and that the selection kick adds 0.13 to 0.18 mV sigma. The
+offset mean follows the selection kick (section 5.1).
 A run of 300 mismatch samples (make mismatch) has not been run to its end
 on this design, so doc/mismatch.log does not exist yet.
 

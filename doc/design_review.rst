@@ -229,7 +229,7 @@ bench at each corner that section 4 of the datasheet lists.
      - the rejection command ran its seven cases one after another, 670 s at one corner
      - six cases side by side, one ngspice thread each; the row-supply diagnostic taken as both supplies minus AVDD alone
      - CPU and wall-time record of the CI log
-     - six runs side by side; the CPU and wall time of the whole run is in the CI log
+     - six runs side by side, but the whole run took 45 minutes on 8 cores (349 CPU minutes, .ci/run in a clean clone): with extracted leaves a rejection run takes about 4 minutes, and signoff started the 24 rejection runs of the four corners last, after the 80 gain runs; not near 30 minutes, open
    * - T7
      - minor
      - no transistor run reads a full-scale or saturated pixel in the frame
@@ -308,4 +308,4 @@ list.
      - minor
      - CI grows past 30 minutes with serial steps
      - the crossings configuration lies outside signoff/; faults aim at loop_buf and the core's rule row; six rejection runs side by side
-     - the CPU and wall time of the whole run is in the CI log
+     - 45 minutes on 8 cores with both configurations (core.toml 30 s), over the 30 minutes aimed at; see T6

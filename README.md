@@ -30,8 +30,11 @@ The table below lists the worst corner of single `signoff sim` runs of every
 bench at tt, ss_hot, ss_cold and ff_cold, with the pixel, column foot and
 bias simulated as their extracted layouts (capacitance only) and the
 sample-and-hold as its schematic. Gain and offset come from 20 mismatch
-samples at each corner. `doc/datasheet.rst` has each corner, and the CI log
-holds the figures of the whole `signoff run`.
+samples at each corner. The whole `signoff run` of both configurations,
+made by `.ci/run` in a clean clone (45 minutes on 8 cores, 349 CPU minutes),
+gave the same figures and ended SIGNOFF PASS for the drawn core and SIGNOFF
+OPEN for the column, whose only failures are the rows listed as not built.
+`doc/datasheet.rst` has each corner.
 
 | Figure (row) | Limit | Result, worst corner | Met |
 |---|---|---|---|
@@ -42,7 +45,7 @@ holds the figures of the whole `signoff run`.
 | Signal sample settling to 0.1 % (settling_signal) | 1.0 us | 0.68 us at ss_hot | yes |
 | Reset sample settling to 0.1 % (settling_reset) | 1.0 us | 0.63 us at ss_hot | yes |
 | Column gain, mean +/- 3 sigma, 20 samples (gain) | 0.98 to 1.01 | 0.9972 to 1.0023 | yes |
-| Residual offset sigma, 20 samples (offset) | 1.5 mV | 0.80 mV at ss_hot | yes |
+| Residual offset sigma, 20 samples (offset) | 1.5 mV | 0.797 mV at ss_hot | yes |
 | Ripple on AVDD and row supply, worst phases (rejection) | 36 dB | 38.6 dB at ff_cold | yes |
 | Input-referred noise estimate at 105 C (noise) | 450 uV rms | 401 uV rms at ff_cold | yes |
 | Largest device pair voltage held 1 ns (switch_stress) | 3.6 V | 3.5999 V at ff_cold (AVDD itself) | yes |
