@@ -313,6 +313,39 @@ switch open. A 1 GOhm resistor from the sampling node to the column stands
 for the held charge, the operating point converges, and the benches print
 the column's departure from the sense node, which a row holds to 10 mV.
 
+4.9 Stress bench stalled at two crossings
+-----------------------------------------
+
+In the crossings run (doc/crossings.log) the stress bench stopped at
+ff_hot_3v0 and ss_hot_bcs with a time step too small at pixel 0's diode,
+because its light, a plain current sized for the 88 fF node, took the node
+to zero bias with the smaller bcs capacitors or the larger dark current of
+a fast process at 105 C. The lights of that bench now fade out between
+0.20 V and 0.15 V. A rerun of the stress bench at both crossings and at
+ff_cold and ss_cold read 2.9999, 3.0472, 3.5999 and 3.2187 V held and at
+most 3.644 V peak (``signoff sim benches/crossings.toml stress``,
+extracted leaves). The fast, hot, low-supply case is kept as the row
+switch_stress_ff_hot of signoff/tsuru.toml.
+
+4.10 Why the kit's diode stalls near zero bias
+----------------------------------------------
+
+A lone dantenna on 60 fF, discharged by 10 nA, stopped with a time step too
+small at its area diode's internal node when its reverse bias reached
+3 n kT/q (78 mV at 27 C, 99 mV at 105 C), and ran through to forward bias at
+-40 C. At that voltage ngspice moves from the diode's forward equation to
+its reverse one, and with the model's 0.7 us transit time the diffusion
+charge jumps there. The same run passed with the transit time set to zero,
+or with the breakdown parameters removed, and did not pass with Gear
+integration, a smaller charge tolerance or another xmu. The diffusion charge
+at photocurrents of nanoamperes is 0.3 fF at 10 nA, so the column bench sets
+the transit time of the kit's area and perimeter diode models to zero with
+altermod. Its lights no longer fade out near 0.4 V. Row 2 reads at full
+scale (1.225 to 1.232 V of swing) and row 4 at five times full scale, whose
+sense node sits at -0.42 V on its forward-biased diode at the signal sample at tt
+(``signoff sim signoff/tsuru.toml column`` at the four corners, extracted
+leaves).
+
 5 Drawn core
 ============
 
@@ -362,17 +395,3 @@ pitch, so 16 pixels abut in a column, and the sense capacitor sits over it.
 
 The kit's deck found M1.d and M2.d areas of 0.09 and 0.144 um2 on the reset
 device's pads. The pads got tails and a wider source pad.
-
-4.9 Stress bench stalled at two crossings
------------------------------------------
-
-In the crossings run (doc/crossings.log) the stress bench stopped at
-ff_hot_3v0 and ss_hot_bcs with a time step too small at pixel 0's diode,
-because its light, a plain current sized for the 88 fF node, took the node
-to zero bias with the smaller bcs capacitors or the larger dark current of
-a fast process at 105 C. The lights of that bench now fade out between
-0.20 V and 0.15 V. A rerun of the stress bench at both crossings and at
-ff_cold and ss_cold read 2.9999, 3.0472, 3.5999 and 3.2187 V held and at
-most 3.644 V peak (``signoff sim benches/crossings.toml stress``,
-extracted leaves). The fast, hot, low-supply case is kept as the row
-switch_stress_ff_hot of signoff/tsuru.toml.

@@ -140,3 +140,34 @@ def test_main_reads_files_and_fails_on_garbage(tmp_path, capsys):
     assert frame.main([str(tmp_path), "--start", str(START), "--init", "3e-6"]) == 1
     (tmp_path / "power.txt").unlink()
     assert frame.main([str(tmp_path), "--start", str(START), "--init", "3e-6"]) == 1
+
+
+def test_overexposed_row_left_out_of_the_error():
+    time, shs, shr, outr, outs, senses, _ = rows_run(gain=1.0, offset=0.0)
+    results = frame.row_results(time, shs, shr, outr, outs, senses, START)
+    results[1]["error"] = 0.3
+    judged = frame.judged_rows(results, overexposed=1)
+    assert [r["row"] for r in judged] == [0, 2, 3]
+    assert frame.frame_error_pct(judged) < 0.1
+    judged = frame.judged_rows(results, overexposed=2)
+    assert frame.frame_error_pct(judged) == pytest.approx(25.0)
+
+
+def test_frame_short_of_full_scale_fails():
+    time, shs, shr, outr, outs, senses, swings = rows_run()
+    results = frame.row_results(time, shs, shr, outr, outs, senses, START)
+    largest = max(swings)
+    assert frame.judged_rows(results, min_span=largest - 0.01)
+    with pytest.raises(MeasureError):
+        frame.judged_rows(results, min_span=largest + 0.01)
+    # leaving out the largest row must not hide a short frame
+    top = swings.index(largest)
+    with pytest.raises(MeasureError):
+        frame.judged_rows(results, overexposed=top, min_span=largest - 0.01)
+
+
+def test_overexposed_row_out_of_range_fails():
+    time, shs, shr, outr, outs, senses, _ = rows_run()
+    results = frame.row_results(time, shs, shr, outr, outs, senses, START)
+    with pytest.raises(MeasureError):
+        frame.judged_rows(results, overexposed=ROWS)

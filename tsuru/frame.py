@@ -106,6 +106,23 @@ def frame_error_pct(results, full_scale=FULL_SCALE):
     return 100.0 * max(abs(r["error"]) for r in results) / full_scale
 
 
+def judged_rows(results, overexposed=None, min_span=0.0):
+    """Rows held to the frame error, without the one exposed past full scale.
+
+    The largest judged swing must reach min_span, so a frame whose lights
+    fall short of full scale fails.
+    """
+    if overexposed is not None and not 0 <= overexposed < len(results):
+        raise MeasureError(f"no row {overexposed} to leave out")
+    judged = [r for r in results if r["row"] != overexposed]
+    if not judged:
+        raise MeasureError("no rows")
+    largest = max(r["swing"] for r in judged)
+    if largest < min_span:
+        raise MeasureError(f"largest swing {largest:.3f} V, under {min_span} V")
+    return judged
+
+
 def mean_power(time, supplies, start, stop):
     """Mean power (W) drawn from (voltage, current) pairs over [start, stop].
 
@@ -148,6 +165,8 @@ def main(argv=None):
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--start", type=float, required=True, help="sequencer reset release (s)")
     parser.add_argument("--init", type=float, required=True, help="reset lines released (s)")
+    parser.add_argument("--overexposed", type=int, help="row exposed past full scale, not judged")
+    parser.add_argument("--min-span", type=float, default=0.0, help="least largest swing (V)")
     args = parser.parse_args(argv)
     folder = Path(args.folder)
     try:
@@ -156,7 +175,8 @@ def main(argv=None):
         senses = waves[6:]
         powerup = settle_time(time, col, vrst, 0.01, args.init)
         results = row_results(time, shs, shr, outr, outs, senses, args.start)
-        levels = reset_levels(time, senses, results)
+        judged = judged_rows(results, args.overexposed, args.min_span)
+        levels = reset_levels(time, [senses[r["row"]] for r in judged], judged)
         p_time, p_waves = read_table(folder / "power.txt", 4)
         frame_stop = results[-1]["reset_at"] + 0.4e-6
         power = mean_power(p_time, [(p_waves[0], p_waves[1]), (p_waves[2], p_waves[3])],
@@ -167,13 +187,17 @@ def main(argv=None):
         print(f"frame: {error}", file=sys.stderr)
         return 1
     for r in results:
+        note = "  past full scale, not judged" if r["row"] == args.overexposed else ""
         print(f"* row {r['row']:2d}: swing {r['swing'] * 1e3:8.2f} mV  cds {r['cds'] * 1e3:8.2f} mV"
-              f"  error {r['error'] * 1e3:7.2f} mV")
+              f"  error {r['error'] * 1e3:7.2f} mV{note}")
     print(f"* power-up: column within 10 mV of VRST {powerup * 1e6:.2f} us after the ramp starts")
     print_figure("powerup_us", powerup * 1e6)
     print_figure("well_gap_mv", gap * 1e3)
-    print_figure("reset_dark_bright_mv", 1e3 * dark_bright_step(results, levels))
-    print_figure("frame_err_pct", frame_error_pct(results))
+    print_figure("reset_dark_bright_mv", 1e3 * dark_bright_step(judged, levels))
+    print_figure("frame_err_pct", frame_error_pct(judged))
+    print_figure("largest_swing_mv", 1e3 * max(r["swing"] for r in judged))
+    if args.overexposed is not None:
+        print_figure("overexposed_cds_mv", 1e3 * results[args.overexposed]["cds"])
     print_figure("power_uw", power * 1e6)
     return 0
 
