@@ -14,7 +14,7 @@ SETTLE_TICKS := -Pcolumn_logic.ROW_TICKS=170 -Pcolumn_logic.SHS_OPEN=80 \
                 -Pcolumn_logic.RST_RISE=82 -Pcolumn_logic.RST_FALL=93 \
                 -Pcolumn_logic.SHR_OPEN=162
 
-.PHONY: all rtl column ramp psrr noise settle gain stress loops mismatch crossings test clean
+.PHONY: all rtl column ramp psrr noise settle gain stress model loops flow sequencer model-ramp mismatch crossings plots test clean
 
 all: rtl
 
@@ -44,7 +44,7 @@ column: rtl
 	$(SIGNOFF) sim $(CONFIG) column --corner $(CORNER)
 	@cat build/signoff/tsuru.sim.column/spec/column/$(CORNER)/post.log
 
-ramp psrr noise settle stress: rtl
+ramp psrr noise settle stress model: rtl
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 gain: rtl
@@ -53,6 +53,17 @@ gain: rtl
 loops:
 	$(SIGNOFF) sim $(CONFIG) loop_col --corner $(CORNER)
 	$(SIGNOFF) sim $(CONFIG) loop_buf --corner $(CORNER)
+
+flow:
+	$(PYTHON) -m tsuru.flow
+
+sequencer:
+	$(SIGNOFF) sim $(CONFIG) sequencer --corner $(CORNER)
+
+# The model alone at its tt parameters, over exposures from dark to twenty
+# full scales, written to doc/model_ramp.log as the fold-back record.
+model-ramp: rtl
+	$(PYTHON) -m tsuru.model --ramp doc/model_ramp.log build/model_ramp
 
 # 300 mismatch samples of gain and offset at every corner. The log is
 # written by this target and committed as the record, failures included.
@@ -65,7 +76,18 @@ mismatch: rtl
 	@for corner in $(MISMATCH_CORNERS); do \
 	    $(SIGNOFF) sim $(CONFIG) gain --corner $$corner --samples 300 -j $(JOBS) \
 	        --out build/signoff/mismatch 2>&1 | tee -a $(MISMATCH_LOG); \
+	    echo "# $$corner, each sample (python3 -m tsuru.samples)" >> $(MISMATCH_LOG); \
+	    $(PYTHON) -m tsuru.samples build/signoff/mismatch/spec/gain >> $(MISMATCH_LOG) || exit 1; \
 	done
+
+# Datasheet plots, drawn by tsuru/plots.py into doc/ from runs at tt of the
+# benches they show and from the last corner of make mismatch.
+PLOT_RUNS    := build/signoff/plots
+PLOT_BENCHES := ramp column settle psrr noise
+
+plots: rtl png
+	$(SIGNOFF) sim $(CONFIG) $(PLOT_BENCHES) --corner tt -j $(JOBS) --out $(PLOT_RUNS)
+	$(PYTHON) -m tsuru.plots --runs $(PLOT_RUNS) --mismatch build/signoff/mismatch --out doc
 
 # Each block's shortest bench at the corner crossings, once, outside CI. The
 # log is written by this target and committed as the record, failures

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from tests.helpers import frame_phases, write_table
-from tsuru import psrr
+from tsuru import decks, psrr
 from tsuru.waves import MeasureError
 
 START = 13e-6
@@ -126,14 +126,14 @@ def test_identical_runs_fail():
 def test_case_deck_sets_parameters_and_paths(tmp_path):
     template = ("title line\n.param tinit=3u ripple=0 row_ripple=0\n"
                 ".model s d_cosim sim_args=[\"$ROOT/build/rtl/x\"]\n.end\n")
-    deck = psrr.case_deck(template, {"ripple": "0.05"}, tmp_path, "h.spice", "n.spice", "c.spice")
+    deck = decks.case_deck(template, {"ripple": "0.05"}, tmp_path, "h.spice", "n.spice", "c.spice")
     lines = deck.splitlines()
     assert lines[0] == "title line"
     assert lines[1:4] == [".include h.spice", ".include n.spice", ".include c.spice"]
     assert ".param tinit=3u ripple=0.05 row_ripple=0" in lines
     assert f"{tmp_path}/build/rtl/x" in deck
     with pytest.raises(MeasureError):
-        psrr.case_deck(template, {"tpulse": "1"}, tmp_path, "h", "n", "c")
+        decks.case_deck(template, {"tpulse": "1"}, tmp_path, "h", "n", "c")
 
 
 def test_cases_put_the_judged_ripple_on_both_supplies_in_phase():

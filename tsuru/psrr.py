@@ -7,12 +7,12 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from tsuru.decks import run_decks
 from tsuru.frame import READ_DELAY, phase_rises, sample_instants
 from tsuru.waves import MeasureError, print_figure, read_table, value_at
 
@@ -134,67 +134,11 @@ def rejection_db(amplitude, error):
     return 20.0 * math.log10(amplitude / error)
 
 
-PARAM = re.compile(r"(\b[a-z_]+)=(\S+)")
-
-
-def case_deck(template, params, root, header, netlist, stdcells):
-    """One case's deck: signoff's header and netlist, the template with its
-    parameters set, project paths made absolute."""
-    lines = template.splitlines()
-    body = []
-    seen = set()
-    for line in lines[1:]:
-        if line.lower().startswith(".param"):
-            def replace(match):
-                seen.add(match[1])
-                return f"{match[1]}={params.get(match[1], match[2])}"
-            line = PARAM.sub(replace, line)
-        body.append(line.replace("$ROOT", str(root)))
-    missing = set(params) - seen
-    if missing:
-        raise MeasureError(f"deck has no .param {', '.join(sorted(missing))}")
-    head = [lines[0], f".include {header}", f".include {netlist}", f".include {stdcells}"]
-    return "\n".join(head + body) + "\n"
-
-
 def run_cases(deck, folder, root, table, jobs):
-    """Run the cases of the deck side by side, `jobs` single-thread ngspice at once."""
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    pdk = os.environ.get("PDK_ROOT")
-    if not header or not netlist or not pdk:
-        raise MeasureError("SIGNOFF_HEADER, SIGNOFF_NETLIST and PDK_ROOT must be set")
-    stdcells = Path(pdk) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    osdi = sorted((Path(pdk) / "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
-    if not stdcells.is_file() or not osdi:
-        raise MeasureError(f"kit files missing under {pdk}")
-    template = (root / deck).read_text()
-    waiting = list(table.items())
-    running = []
-    failed = []
-    while waiting or running:
-        while waiting and len(running) < jobs:
-            case, params = waiting.pop(0)
-            work = Path(folder) / case
-            work.mkdir(parents=True, exist_ok=True)
-            init = ["set num_threads=1", "set ng_nomodcheck",
-                    f"setcs sourcepath = ( $sourcepath {root} )"]
-            init += [f"osdi {path}" for path in osdi]
-            (work / ".spiceinit").write_text("\n".join(init) + "\n")
-            (work / "run.sp").write_text(case_deck(template, params, root, header, netlist, stdcells))
-            log = open(work / "run.log", "w")
-            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=work, stdout=log,
-                                       stderr=subprocess.STDOUT)
-            running.append((case, work, log, process))
-        case, work, log, process = running.pop(0)
-        status = process.wait()
-        log.close()
-        result = work / "psrr.txt"
-        if status != 0 or not result.is_file():
-            failed.append(case)
-        else:
-            shutil.copy(result, Path(folder) / f"psrr_{case}.txt")
-    if failed:
-        raise MeasureError(f"ngspice failed in {', '.join(failed)}, see their run.log")
+    """Run the cases of the deck side by side, each result kept as psrr_CASE.txt."""
+    cases = {case: (deck, params, "psrr.txt") for case, params in table.items()}
+    for case, result in run_decks(cases, folder, root, jobs).items():
+        shutil.copy(result, Path(folder) / f"psrr_{case}.txt")
 
 
 def main(argv=None):

@@ -50,19 +50,19 @@ def settling_time(time, wave, start, stop, accuracy=ACCURACY, full_scale=FULL_SC
     return settled - start, step
 
 
-def slew_rate(time, wave, start, stop):
-    """Mean slope (V/s) between 10% and 90% of a step inside [start, stop]."""
+def slew_rate(time, wave, start, stop, shares=(0.1, 0.9)):
+    """Mean slope (V/s) between two shares of a step inside [start, stop]."""
     first, last = value_at(time, wave, start), value_at(time, wave, stop)
     step = last - first
     if abs(step) < 0.1:
         raise MeasureError("no step to take a slope from")
     edge = 1 if step > 0 else -1
-    low = crossings(time, wave, first + 0.1 * step, edge)
-    high = crossings(time, wave, first + 0.9 * step, edge)
+    low = crossings(time, wave, first + shares[0] * step, edge)
+    high = crossings(time, wave, first + shares[1] * step, edge)
     low, high = low[low >= start], high[high >= start]
     if len(low) == 0 or len(high) == 0 or high[0] <= low[0]:
-        raise MeasureError("step does not pass 10% and 90% in order")
-    return abs(0.8 * step) / (high[0] - low[0])
+        raise MeasureError(f"step does not pass {shares[0]:.0%} and {shares[1]:.0%} in order")
+    return abs((shares[1] - shares[0]) * step) / (high[0] - low[0])
 
 
 def reset_overshoot(time, held, sense, release_drop=0.01):

@@ -1,0 +1,141 @@
+Tsuru model fit: column foot and one sample-and-hold channel
+* ------------------------------------------------------------------------------
+* blocks.sp: block run behind the real-number model
+* ------------------------------------------------------------------------------
+
+.param tramp=2u
+.include spice/sh_channel.sp
+
+* ------------------------------------------------------------------------------
+* Supplies and references
+* ------------------------------------------------------------------------------
+
+Vavdd   avdd    0      pwl(0 0 {tramp} {vdd})
+Vvddl   vddl_s  0      pwl(0 0 {tramp} {vddl})
+Rvddl   vddl_s  vddl   1
+Vref    vrst_s  0      1.40
+Rref    vrst_s  vrst   200
+Ibias   avdd    ibias  pwl(0 0 {tramp} 5u)
+
+* ------------------------------------------------------------------------------
+* Sense levels
+* ------------------------------------------------------------------------------
+* Pixel 0 is read eighteen times from 6 us on, 2.5 us a row. After a
+* warm-up read the sense level falls from 1.35 to 0.15 V in 0.2 V steps.
+* Then every other read returns to 1.35 V, so the held output steps up by
+* 1.2, 0.6, 1.05, 0.9 and 1.25 V. A large upward step leaves the buffer
+* still settling when the switch opens, which moves the held sample by a
+* few tenths of a millivolt at ss_hot. The last read is at -0.30 V, below
+* the level where the column clips. Each read follows the sequencer's
+* row: the signal level from the row start, the phase open at 1.0 us and
+* the reset level from 1.1 us, so the held sample sees the column step as
+* it does in the column. The node is driven through 1 kOhm with 5 ns edges.
+
+Vsense  sense_s 0      pwl(0 1.38
++ 6u      1.38   6.005u   1.35   7.1u    1.35   7.105u   1.38
++ 8.5u    1.38   8.505u   1.35   9.6u    1.35   9.605u   1.38
++ 11u     1.38   11.005u  1.15   12.1u   1.15   12.105u  1.38
++ 13.5u   1.38   13.505u  0.95   14.6u   0.95   14.605u  1.38
++ 16u     1.38   16.005u  0.75   17.1u   0.75   17.105u  1.38
++ 18.5u   1.38   18.505u  0.55   19.6u   0.55   19.605u  1.38
++ 21u     1.38   21.005u  0.35   22.1u   0.35   22.105u  1.38
++ 23.5u   1.38   23.505u  0.15   24.6u   0.15   24.605u  1.38
++ 26u     1.38   26.005u  1.35   27.1u   1.35   27.105u  1.38
++ 28.5u   1.38   28.505u  0.75   29.6u   0.75   29.605u  1.38
++ 31u     1.38   31.005u  1.35   32.1u   1.35   32.105u  1.38
++ 33.5u   1.38   33.505u  0.30   34.6u   0.30   34.605u  1.38
++ 36u     1.38   36.005u  1.35   37.1u   1.35   37.105u  1.38
++ 38.5u   1.38   38.505u  0.45   39.6u   0.45   39.605u  1.38
++ 41u     1.38   41.005u  1.35   42.1u   1.35   42.105u  1.38
++ 43.5u   1.38   43.505u  0.10   44.6u   0.10   44.605u  1.38
++ 46u     1.38   46.005u  1.35   47.1u   1.35   47.105u  1.38
++ 48.5u   1.38   48.505u  -0.30  49.6u   -0.30  49.605u  1.38)
+Rsense  sense_s sense0 1k
+
+* ------------------------------------------------------------------------------
+* Row lines
+* ------------------------------------------------------------------------------
+* A clean row supply at the corner's voltage from time zero, as in the
+* column rig, through 2 kOhm and 0.5 pF of row line. Select lines are low
+* when selected. Pixel 0 is selected through the eighteen reads and pixel 1
+* from 51 us, when its reset, held since time zero, is released at 51.6 us.
+
+Vrow    vrow    0      {vdd}
+Vsel0   sel0_s  0      pwl(0 0 51u 0 51.002u {vdd})
+Rsel0   sel0_s  sel0   2k
+Csel0   sel0    0      0.5p
+Vsel1   sel1_s  0      pwl(0 {vdd} 51u {vdd} 51.002u 0)
+Rsel1   sel1_s  sel1   2k
+Csel1   sel1    0      0.5p
+Vrst1   rst1_s  0      pwl(0 {vdd} 51.6u {vdd} 51.602u 0)
+Rrst1   rst1_s  rst1   2k
+Crst1   rst1    0      0.5p
+
+* ------------------------------------------------------------------------------
+* Bias, column foot and pixels
+* ------------------------------------------------------------------------------
+
+Xbias    ibias vbp vbpc vbn vbnc vboot vwell avdd 0  bias
+Xfoot    ctail cdrain col col vwell vbp vbpc vbn vbnc avdd 0  col_amp
+Cline    col   0  2p
+
+Xpixel0  sense0 vrst 0    sel0 ctail cdrain vwell 0 pixel
+Xpixel1  sense1 vrst rst1 sel1 ctail cdrain vwell 0 pixel
+Xpixel2  vrst   vrst 0    vrow ctail cdrain vwell 0 pixel
+Xpixel3  vrst   vrst 0    vrow ctail cdrain vwell 0 pixel
+Xpixel4  vrst   vrst 0    vrow ctail cdrain vwell 0 pixel
+Xpixel5  vrst   vrst 0    vrow ctail cdrain vwell 0 pixel
+Xpixel6  vrst   vrst 0    vrow ctail cdrain vwell 0 pixel
+Xpixel7  vrst   vrst 0    vrow ctail cdrain vwell 0 pixel
+Xpixel8  vrst   vrst 0    vrow ctail cdrain vwell 0 pixel
+Xpixel9  vrst   vrst 0    vrow ctail cdrain vwell 0 pixel
+Xpixel10 vrst   vrst 0    vrow ctail cdrain vwell 0 pixel
+Xpixel11 vrst   vrst 0    vrow ctail cdrain vwell 0 pixel
+Xpixel12 vrst   vrst 0    vrow ctail cdrain vwell 0 pixel
+Xpixel13 vrst   vrst 0    vrow ctail cdrain vwell 0 pixel
+Xpixel14 vrst   vrst 0    vrow ctail cdrain vwell 0 pixel
+Xpixel15 vrst   vrst 0    vrow ctail cdrain vwell 0 pixel
+
+* n+ photodiodes of about 30 fF
+Xdiode0  0 sense0 dantenna w=5.6u l=5.6u
+Xdiode1  0 sense1 dantenna w=5.6u l=5.6u
+
+* ------------------------------------------------------------------------------
+* Sample-and-hold channel
+* ------------------------------------------------------------------------------
+* The phase comes from the kit's buffer on the logic supply, high through
+* the first 1.0 us of each read.
+
+Vphase  phase_s 0      pwl(0 0
++ 6u       0      6.0002u   {vddl}  7u       {vddl}  7.0002u   0
++ 8.5u     0      8.5002u   {vddl}  9.5u     {vddl}  9.5002u   0
++ 11u      0      11.0002u  {vddl}  12u      {vddl}  12.0002u  0
++ 13.5u    0      13.5002u  {vddl}  14.5u    {vddl}  14.5002u  0
++ 16u      0      16.0002u  {vddl}  17u      {vddl}  17.0002u  0
++ 18.5u    0      18.5002u  {vddl}  19.5u    {vddl}  19.5002u  0
++ 21u      0      21.0002u  {vddl}  22u      {vddl}  22.0002u  0
++ 23.5u    0      23.5002u  {vddl}  24.5u    {vddl}  24.5002u  0
++ 26u      0      26.0002u  {vddl}  27u      {vddl}  27.0002u  0
++ 28.5u    0      28.5002u  {vddl}  29.5u    {vddl}  29.5002u  0
++ 31u      0      31.0002u  {vddl}  32u      {vddl}  32.0002u  0
++ 33.5u    0      33.5002u  {vddl}  34.5u    {vddl}  34.5002u  0
++ 36u      0      36.0002u  {vddl}  37u      {vddl}  37.0002u  0
++ 38.5u    0      38.5002u  {vddl}  39.5u    {vddl}  39.5002u  0
++ 41u      0      41.0002u  {vddl}  42u      {vddl}  42.0002u  0
++ 43.5u    0      43.5002u  {vddl}  44.5u    {vddl}  44.5002u  0
++ 46u      0      46.0002u  {vddl}  47u      {vddl}  47.0002u  0
++ 48.5u    0      48.5002u  {vddl}  49.5u    {vddl}  49.5002u  0)
+Xbuf    phase   phase_s vddl 0 sg13g2_buf_2
+
+Xsignal col phase out vboot vbp vbn vddl avdd 0 sh_channel
+Xload   out 0 cap_cmim w=18.26u l=18.26u
+
+.options method=gear reltol=1e-4
+
+.control
+save v(phase) v(sense0) v(col) v(xsignal.cs) v(out) v(xsignal.clk) v(sense1) v(vrst) v(rst1)
+tran 1n 52.1u
+wrdata blocks.txt v(phase) v(sense0) v(col) v(xsignal.cs) v(out) v(xsignal.clk) v(sense1) v(vrst) v(rst1)
+rusage time
+.endc
+.end
