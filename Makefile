@@ -18,6 +18,19 @@ SETTLE_TICKS := -Pcolumn_logic.ROW_TICKS=170 -Pcolumn_logic.SHS_OPEN=80 \
 
 all: rtl
 
+# Python packages
+# Every target that runs a measurement or the tests installs them first, so
+# make column and make test are all the set-up that a new machine needs.
+PYDEPS := build/requirements.stamp
+
+$(PYDEPS): requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+column ramp psrr noise settle gain stress model loops flow sequencer model-ramp \
+mismatch crossings plots rules png test: $(PYDEPS)
+
 # ------------------------------------------------------------------------------
 # Sequencer for d_cosim
 # ------------------------------------------------------------------------------
@@ -152,5 +165,11 @@ rules: layout
 png: layout
 	$(PYTHON) layout/plot.py $(GDS)/core.gds --out doc/core.png
 
-# The drawn core is built before the unit tests and every configuration.
+# The drawn core is built before the unit tests and every configuration,
+# and before a bench that simulates its extracted leaves if it is missing.
 all test: layout
+
+$(GDS)/core.gds: $(wildcard layout/*.tcl)
+	$(MAKE) layout
+
+column ramp psrr noise settle gain stress model loops mismatch crossings plots: $(GDS)/core.gds

@@ -395,3 +395,41 @@ pitch, so 16 pixels abut in a column, and the sense capacitor sits over it.
 
 The kit's deck found M1.d and M2.d areas of 0.09 and 0.144 um2 on the reset
 device's pads. The pads got tails and a wider source pad.
+
+6 Model
+=======
+
+6.1 Gain error from a dark row after a bright one
+-------------------------------------------------
+
+The first fit of the model left out every read that followed an upward step
+and met the gain bench's three rows to 0.0202 % at ss_hot, over the
+project's 0.02 %. At ss_hot the buffer slews at about 2 V/us, so a dark row
+after a bright one slews upward through most of its signal phase, and the
+held sample reads about 0.32 mV high. The block run now holds upward steps
+of 0.6 to 1.25 V, the model carries a held-sample error per volt of upward
+step beyond a knee (HOLD_MEMORY and MEMORY_KNEE), fitted with the pedestal
+over every read, and the model runs the gain bench's three rows in their
+order. Its gain over them then met the transistors' to 0.0004 % at ss_hot
+(``signoff sim signoff/tsuru.toml model``, extracted leaves).
+
+6.2 Sense node stopped at zero
+------------------------------
+
+The first model stopped a sense node at 0 V, so it could not fold back.
+It now holds a lit node at SENSE_CLAMP (-0.42 V, the column bench's five
+times full-scale row) and clips the column at COL_FLOOR, fitted from a read
+at -0.30 V in the block run, and photocurrent keeps flowing through the
+reset phase.
+
+7 Sequencer flow
+================
+
+7.1 No room for the power straps
+--------------------------------
+
+A core of 55 um square stopped the stock flow's power grid with PDN-0185,
+because the TopMetal straps did not fit. The core is now 100 um square in a
+135 um die. The detailed router then needed 27 iterations to clear one
+Metal3 spacing fault between clk and VDD near the die edge, and ends with no
+violation (``python3 -m tsuru.flow``).

@@ -36,8 +36,8 @@ The table below lists the findings of the first review.
      - serious
      - after a sequencer reset no row was selected, and the open loop drove the column to 2.2 V
      - in reset the sequencer selects row 0 and holds SHS, SHR and RST low
-     - stress bench with an rst_n pulse after a dark row; the Icarus reset test is not built yet
-     - pulse run at every corner, largest pair as in R1 (signoff run)
+     - stress bench with an rst_n pulse after a dark row; the sequencer bench's mid-row rst_n pulses and the Icarus reset test
+     - pulse run at every corner, largest pair as in R1 (signoff run); three mid-row pulses each leave row 0 selected and SHS, SHR and RST low, and no output is unknown after reset (``signoff sim`` of sequencer)
    * - R3
      - serious
      - the judged frame was also the power-up run
@@ -73,7 +73,7 @@ The table below lists the findings of the first review.
      - the buffer offset needs load gm under 0.4 of the input gm, and a 20-sample sigma reads high
      - folded first stage, 200 um2 input devices, long sinks at 0.3 V overdrive
      - offset row, 20 samples at every corner; make mismatch with 300 samples
-     - sigma 0.71 to 0.75 mV (signoff run); the 300-sample run is not made yet
+     - sigma 0.71 to 0.75 mV (signoff run); later 0.827 mV over 300 samples at ss_hot on the final design (make mismatch, doc/mismatch.log)
    * - R9
      - serious
      - gain was judged at tt only, faults aimed at gain, and 2-core CI not estimated
@@ -85,7 +85,7 @@ The table below lists the findings of the first review.
      - VRST at 1.5 V left 32 mV for the follower at ss_cold
      - VRST 1.40 V, range 1.35 to 0.15 V
      - settle bench prints stage2_headroom_mv (stage-2 output against AVDD - 0.2 V while RST is high)
-     - 294 mV at tt, -133 mV at ss_cold during the reset overshoot (sim); still open
+     - 294 mV at tt, -133 mV at ss_cold during the reset overshoot (sim); closed by the drain-bus clamp of T3, 304 mV or more at every corner
    * - R11
      - minor
      - HV gates are rated 3.3 V while the supply reaches 3.6 V
@@ -96,8 +96,8 @@ The table below lists the findings of the first review.
      - noted
      - a pixel far beyond full scale folds back toward black
      - stated in the datasheet; an anti-eclipse clamp comes first once the specification stands
-     - the model ramp beyond full scale, not built yet
-     - stated; no run yet
+     - column bench row at five times full scale; model ramp to twenty full scales (make model-ramp, doc/model_ramp.log)
+     - five times full scale reads 1.256 to 1.278 V on the transistors; the model at tt falls back under full scale at 15.4 full scales of a 40 us frame
 
 2 Second review
 ===============
@@ -229,13 +229,13 @@ bench at each corner that section 4 of the datasheet lists.
      - the rejection command ran its seven cases one after another, 670 s at one corner
      - six cases side by side, one ngspice thread each; the row-supply diagnostic taken as both supplies minus AVDD alone
      - CPU and wall-time record of the CI log
-     - six runs side by side, but the whole run took 45 minutes on 8 cores (349 CPU minutes, .ci/run in a clean clone): with extracted leaves a rejection run takes about 4 minutes, and signoff started the 24 rejection runs of the four corners last, after the 80 gain runs; not near 30 minutes, open
+     - six runs side by side. Listing the rejection bench first in signoff/tsuru.toml did not move it, because signoff starts the benches in the order of the locked rows. The whole run of both configurations took 46 minutes on 8 cores (.ci/run in a clean clone, 29,300 s of ngspice analysis time, of which rejection 14,000 s and the 80 gain samples 7,200 s). CI is bound by CPU time, so 30 minutes needs about a third less of it, and the extracted rejection runs (about 12 minutes each with six side by side) are the place to take it from; not near 30 minutes, open
    * - T7
      - minor
      - no transistor run reads a full-scale or saturated pixel in the frame
-     - not built yet; listed in signoff/pending
-     - column bench
-     - open
+     - the kit's diode stalled at 3 n kT/q of reverse bias, where its transit-time charge jumps, so the column bench sets that charge to zero; row 2 reads at full scale, row 4 at five times full scale is left out of the frame error, and its output is held by the row overexposed_output (at least 1.2 V)
+     - column bench at every corner (largest judged swing at least 1.2 V, or the measurement fails)
+     - full-scale swing 1.225 to 1.232 V, read 2.1 to 3.5 mV high; five times full scale reads 1.256 to 1.278 V; frame error 0.18 to 0.29 % FS
    * - T8
      - serious
      - the ramp spanned 0.88 to 0.92 V, the gain rows 0.13 to 0.99 V and the settling step about 1.1 V, against a 1.2 V range
@@ -258,8 +258,8 @@ bench at each corner that section 4 of the datasheet lists.
      - serious
      - the offset referred to the sense node after selection, and the selection kick's mismatch (0.8 to 1.7 mV sigma) stayed in the output unseen
      - select on the source side as a PMOS driven low; offset taken as the dark output of a row that follows another, against its level before selection; the ramp's pixel follows a dark row
-     - gain bench, 20 samples at every corner; make mismatch (300 samples, not run yet)
-     - selection factor 0.0009 to 0.0086, dark kick -5.2 to 1.2 mV; offset sigma 0.75 to 0.80 mV over 20 samples at each corner (datasheet section 4.1)
+     - gain bench, 20 samples at every corner; make mismatch (300 samples at ss_hot, doc/mismatch.log)
+     - selection factor 0.0009 to 0.0086, dark kick -5.2 to 1.2 mV; offset sigma 0.75 to 0.80 mV over 20 samples at each corner and 0.827 mV over 300 at ss_hot (datasheet section 4.1)
    * - T12
      - minor
      - the loop measurement folded the low-frequency phase, so a loop with the wrong sign passed
@@ -272,8 +272,8 @@ bench at each corner that section 4 of the datasheet lists.
 
 The remaining plan was read against the sign-off rules before the drawn
 core, the model and the logic were built. The findings that bear on the
-drawn core are closed below, and the others are carried by the pending
-list.
+drawn core were closed with it, and the others with the model and the
+sequencer. All are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -292,8 +292,8 @@ list.
    * - P2
      - serious
      - a model fixed at a gain of 1.000 meets model_gain
-     - the model takes measured slopes and is judged by an own row at 0.02 %
-     - not built yet; listed in signoff/pending with the model
+     - the model takes fitted slopes of a block run and is judged by an own row at 0.02 % (model_gain_resolution); its fitted pedestal is bounded at tt by an own row (model_pedestal), aimed at by the planted fault boot_switch_width_digit
+     - gain error 0.00007 to 0.0020 % against the gain bench's three rows at the four corners, and the model's ramp gain within 0.032 % of the same (the clean-clone signoff run, extracted leaves); pedestal -1.56 to -2.11 mV; the fault took the pedestal to -14.8 mV at tt (``signoff sim`` on a patched copy). The transistor gains are 0.99986 to 1.00023, so a gain fixed at 1.000 would meet 0.02 % at three corners, and the pedestal row is the one that catches a slip
    * - P3
      - serious
      - at ff_cold an instantaneous 3.6 V bound leaves 0.1 mV for an edge
@@ -308,4 +308,4 @@ list.
      - minor
      - CI grows past 30 minutes with serial steps
      - the crossings configuration lies outside signoff/; faults aim at loop_buf and the core's rule row; six rejection runs side by side
-     - 45 minutes on 8 cores with both configurations (core.toml 30 s), over the 30 minutes aimed at; see T6
+     - 46 minutes on 8 cores with both configurations (core.toml 30 s), with the model bench, the sequencer bench, the flow and four faults; over the 30 minutes aimed at; see T6

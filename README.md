@@ -26,47 +26,54 @@ OUTS.
 
 ## Results
 
-The table below lists the worst corner of single `signoff sim` runs of every
-bench at tt, ss_hot, ss_cold and ff_cold, with the pixel, column foot and
-bias simulated as their extracted layouts (capacitance only) and the
-sample-and-hold as its schematic. Gain and offset come from 20 mismatch
-samples at each corner. The whole `signoff run` of both configurations,
-made by `.ci/run` in a clean clone (45 minutes on 8 cores, 349 CPU minutes),
-gave the same figures and ended SIGNOFF PASS for the drawn core and SIGNOFF
-OPEN for the column, whose only failures are the rows listed as not built.
-`doc/datasheet.rst` has each corner.
+The table below lists the worst corner of the whole `signoff run` of both
+configurations that `.ci/run` made in a clean clone, with the pixel, column
+foot and bias simulated as their extracted layouts (capacitance only) and
+the sample-and-hold as its schematic, at tt, ss_hot, ss_cold and ff_cold.
+Gain and offset come from 20 mismatch samples at each corner. Both
+configurations ended SIGNOFF PASS, with all four planted faults caught, in
+46 minutes on 8 cores (29,300 s of ngspice analysis time).
+`doc/datasheet.rst` has each corner, the schematic and the model.
 
 | Figure (row) | Limit | Result, worst corner | Met |
 |---|---|---|---|
-| 16-row frame error at tt (frame_typical) | 1.5 % FS | 0.022 % FS | yes |
-| 16-row frame error, every corner (frame) | 3.0 % FS | 0.052 % FS at ff_cold | yes |
-| Column power at tt (power) | 400 uW | 315 uW (the four corners: 277 to 362 uW) | yes |
+| 16-row frame error at tt (frame_typical) | 1.5 % FS | 0.22 % FS | yes |
+| 16-row frame error, every corner (frame) | 3.0 % FS | 0.29 % FS at ss_hot | yes |
+| Column power at tt (power) | 400 uW | 313 uW (the four corners: 275 to 360 uW) | yes |
 | Nonlinearity, 1.25 V ramp (nonlinearity) | 1.0 % FS | 0.0035 % FS at ss_cold | yes |
 | Signal sample settling to 0.1 % (settling_signal) | 1.0 us | 0.68 us at ss_hot | yes |
 | Reset sample settling to 0.1 % (settling_reset) | 1.0 us | 0.63 us at ss_hot | yes |
 | Column gain, mean +/- 3 sigma, 20 samples (gain) | 0.98 to 1.01 | 0.9972 to 1.0023 | yes |
-| Residual offset sigma, 20 samples (offset) | 1.5 mV | 0.797 mV at ss_hot | yes |
+| Residual offset sigma, 20 samples (offset) | 1.5 mV | 0.797 mV at ss_hot (0.827 mV over 300 samples) | yes |
 | Ripple on AVDD and row supply, worst phases (rejection) | 36 dB | 38.6 dB at ff_cold | yes |
 | Input-referred noise estimate at 105 C (noise) | 450 uV rms | 401 uV rms at ff_cold | yes |
 | Largest device pair voltage held 1 ns (switch_stress) | 3.6 V | 3.5999 V at ff_cold (AVDD itself) | yes |
 | Column loop phase and gain margin | 45 deg, 10 dB | 79.0 deg, 14.8 dB | yes |
 | Buffer loop phase and gain margin | 45 deg, 10 dB | 56.2 deg, 30.0 dB | yes |
+| Model against transistors on column gain (model_gain) | 0.2 % | 0.0020 % at tt | yes |
+| Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | yes |
+| Sequencer setup and hold slack, 20 MHz, 5 % derate | 0 ns | 39.12 ns, 0.178 ns | yes |
+| Sequencer routing violations | 0 | 0 | yes |
 | Drawn core: DRC, LVS, loop margin on the extracted core | clean, matched, 45 deg | clean, matched, 78.7 deg | yes |
-| Model agreement, sequencer bench, reset test, flow | see specification | not built yet | no |
 
-Every open item, with its reason, is listed in `signoff/pending`, which CI
+The stretch rows are missed: settling 0.68 us against 0.5 us and rejection
+38.6 dB against 46 dB. The signoff/pending list is empty.
+
+An open item, with its reason, goes into `signoff/pending`, which CI
 prints.
 
 ## Setting up and running
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13
-(with libvvp), Magic 8.3 with Netgen, the IHP SG13G2 kit under `$PDK_ROOT`,
-Python 3.11 with numpy, pytest and klayout (`requirements.txt`), and
-`signoff`, the sign-off command of this project's machines. Only a run whose last line reads SIGNOFF PASS is signed
-off. OPEN means that every failure is on the pending list.
+(with libvvp), Magic 8.3, OpenROAD with the OpenROAD flow scripts under
+`$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 and
+`signoff`, the sign-off command of this project's machines. Only a run
+whose last line reads SIGNOFF PASS is signed off. OPEN means that every
+failure is on the pending list. The two commands below are all the set-up.
+Each installs the Python packages of `requirements.txt` (numpy, pytest,
+klayout, matplotlib) first and draws the core if it is not drawn yet.
 
 ```
-python3 -m pip install -r requirements.txt
 make column      # the whole column at tt, prints the 16-row frame
 make test        # what CI runs: unit tests, signoff run, CPU record, pending list
 ```
@@ -74,12 +81,16 @@ make test        # what CI runs: unit tests, signoff run, CPU record, pending li
 `make layout` draws the core (pixel, column foot and bias) with Magic into
 `build/layout`, and every bench then simulates the extracted pixel, foot and
 bias. Other targets run one bench at one corner (`make ramp`, `make psrr`,
-`make noise`, `make settle`, `make stress`, `make gain`, `make loops`, with
-`CORNER=ss_hot` and so on). `make mismatch` runs gain and offset over 300
-mismatch samples (`MISMATCH_CORNERS=ss_hot` for one corner) and records the
-result in `doc/mismatch.log`. `make crossings` runs each block's shortest
-bench at the corner crossings of `benches/crossings.toml` and records the
-result in `doc/crossings.log`. Both logs keep their failures.
+`make noise`, `make settle`, `make stress`, `make gain`, `make loops`,
+`make model`, `make sequencer`, with `CORNER=ss_hot` and so on), and
+`make flow` takes the sequencer through the OpenROAD flow. Records too long
+for CI are made by their own targets and committed with their failures:
+`make mismatch` runs gain and offset over 300 mismatch samples
+(`MISMATCH_CORNERS=ss_hot` for one corner) into `doc/mismatch.log`,
+`make crossings` runs each block's shortest bench at the corner crossings
+of `benches/crossings.toml` into `doc/crossings.log`, and `make model-ramp`
+runs the model from dark to twenty full scales into `doc/model_ramp.log`.
+`make plots` draws the datasheet's plots into `doc/`.
 
 ## Layout of the repository
 
@@ -88,8 +99,10 @@ result in `doc/crossings.log`. Both logs keep their failures.
 | `spice/` | one block a file, hand-written SPICE subcircuits |
 | `layout/` | the Magic script of the drawn core and its helpers |
 | `rtl/` | the CDS sequencer |
-| `benches/` | ngspice decks, the shared column rig and the d_cosim wrapper |
+| `flow/` | the OpenROAD flow settings and constraints of the sequencer |
+| `model/` | the real-number SystemVerilog model of the column |
+| `benches/` | ngspice decks, the shared column rig, the d_cosim wrapper, the sequencer's testbenches, and the model's block run and testbench |
 | `tsuru/` | measurements of the benches (Python) |
 | `tests/` | unit tests of the measurements, cases in `tests/cases/` |
 | `signoff/` | sign-off configurations (the column, the drawn core), locked limits and the pending list |
-| `doc/` | datasheet, design review, design failures |
+| `doc/` | datasheet and its plots, design review, design failures, the mismatch, crossings and model-ramp records |
