@@ -32,7 +32,9 @@ foot and bias simulated as their extracted layouts (capacitance only) and
 the sample-and-hold as its schematic, at tt, ss_hot, ss_cold and ff_cold.
 Gain and offset come from 20 mismatch samples at each corner. Both
 configurations ended SIGNOFF PASS, with all four planted faults caught, in
-46 minutes on 8 cores (29,300 s of ngspice analysis time).
+46 minutes on 8 cores (29,300 s of ngspice analysis time). A second
+clean-clone run, after the datasheet's commit, gave the same verdicts and
+figures in 50 minutes (34,600 s).
 `doc/datasheet.rst` has each corner, the schematic and the model.
 
 | Figure (row) | Limit | Result, worst corner | Met |
