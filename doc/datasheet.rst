@@ -72,7 +72,8 @@ ports are unchanged.
 - bias has vwell, a copy of AVDD through about 1.65 MOhm and 10 pF (a corner
   near 10 kHz), and col_amp has the matching input. The n-wells of every
   pixel input and of the feedback PMOS sit on it, because with the wells on
-  AVDD about 5 percent of the supply ripple reached the floating sense node.
+  AVDD about 5 percent of the supply ripple reached the floating sense node
+  (supply_ac bench on the first schematic, doc/design_failures.rst 1.3).
 - pixel calls its well port nwell instead of avdd, since it ties nothing but
   the n-well of the input and select devices.
 - level_shifter has rail, a supply about 30 mV under AVDD (10 kOhm feed,
@@ -518,7 +519,9 @@ ss_hot). An upward step of 1.2 V, a dark row after a bright one, takes most
 of the signal phase at ss_hot and ends with an overshoot, and in that block
 run the sample is held
 0.28 mV high and reads 0.32 mV high at the output (0.027 % of full scale).
-At the other corners the same step leaves under 15 uV. The gain bench reads
+At the other corners the same step leaves under 15 uV. These are
+transistor figures of the block run (extracted pixels and foot, schematic
+sample-and-hold) in ``signoff sim signoff/tsuru.toml model``. The gain bench reads
 its dark row right after its brightest, so its gain at ss_hot (1.0002 in
 section 4) is about 0.03 % above the gain of a ramp whose reads step the
 outputs only down. The model carries the effect as HOLD_MEMORY above

@@ -7,7 +7,7 @@ import shutil
 import pytest
 
 from tsuru import flow
-from tsuru.flow import FlowError
+from tsuru.waves import MeasureError
 
 from tests.conftest import CASES
 
@@ -38,12 +38,12 @@ def test_positive_slacks_of_the_fast_corner():
     "",
 ])
 def test_garbled_or_absent_slack_fails(text):
-    with pytest.raises(FlowError):
+    with pytest.raises(MeasureError):
         flow.worst_slack(text, "max")
 
 
 def test_missing_report_fails(tmp_path):
-    with pytest.raises(FlowError):
+    with pytest.raises(MeasureError):
         flow.read_report(tmp_path / "figures_slow.rpt")
 
 
@@ -55,27 +55,27 @@ def test_listed_violations_agree_with_the_router():
 
 def test_clean_route_needs_the_router_count():
     assert flow.route_violations("", "[INFO DRT-0199]   Number of violations = 0.\n") == 0
-    with pytest.raises(FlowError):
+    with pytest.raises(MeasureError):
         flow.route_violations("", "")
 
 
 def test_report_and_router_disagree():
     log = case("flow_route.log").replace("violations = 2.", "violations = 12.")
-    with pytest.raises(FlowError):
+    with pytest.raises(MeasureError):
         flow.route_violations(case("flow_route_drc.rpt"), log)
-    with pytest.raises(FlowError):
+    with pytest.raises(MeasureError):
         flow.route_violations("", case("flow_route.log"))
 
 
 def test_garbled_drc_report_fails():
     text = case("flow_route_drc.rpt").replace("violation type:", "violation typ:", 1)
-    with pytest.raises(FlowError):
+    with pytest.raises(MeasureError):
         flow.route_violations(text, case("flow_route.log"))
 
 
 def test_antenna_count_and_its_absence():
     assert flow.antenna_violations(case("flow_route.log")) == 3
-    with pytest.raises(FlowError):
+    with pytest.raises(MeasureError):
         flow.antenna_violations("[INFO DRT-0199]   Number of violations = 0.\n")
 
 

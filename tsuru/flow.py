@@ -11,6 +11,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from tsuru.waves import MeasureError
+
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 DESIGN = "ihp-sg13g2/cds_sequencer/base"
@@ -26,14 +28,10 @@ ROUTE_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 ANTENNA_COUNT = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations\.")
 
 
-class FlowError(RuntimeError):
-    """A flow step or report that gives no figure."""
-
-
 def read_report(path):
     path = Path(path)
     if not path.is_file():
-        raise FlowError(f"{path}: missing")
+        raise MeasureError(f"{path}: missing")
     return path.read_text()
 
 
@@ -50,17 +48,17 @@ def worst_slack(text, check):
             continue
         match = SLACK_LINE.fullmatch(line)
         if not match:
-            raise FlowError(f"unparsed slack line: {line[:60]!r}")
+            raise MeasureError(f"unparsed slack line: {line[:60]!r}")
         try:
             value = float(match.group(2))
         except ValueError:
-            raise FlowError(f"slack is not a number: {line[:60]!r}")
+            raise MeasureError(f"slack is not a number: {line[:60]!r}")
         if not math.isfinite(value):
-            raise FlowError(f"no constrained path: {line[:60]!r}")
+            raise MeasureError(f"no constrained path: {line[:60]!r}")
         if match.group(1) == check:
             found.append(value)
     if len(found) != 1:
-        raise FlowError(f"{len(found)} worst {check} slack lines, expected one")
+        raise MeasureError(f"{len(found)} worst {check} slack lines, expected one")
     return found[0]
 
 
@@ -76,14 +74,14 @@ def route_violations(drc_text, route_log):
         if not line:
             continue
         if not DRC_LINE.match(line):
-            raise FlowError(f"unparsed DRC report line: {line[:60]!r}")
+            raise MeasureError(f"unparsed DRC report line: {line[:60]!r}")
         if line.startswith("violation type:"):
             listed += 1
     counts = ROUTE_COUNT.findall(route_log)
     if not counts:
-        raise FlowError("route log holds no violation count")
+        raise MeasureError("route log holds no violation count")
     if int(counts[-1]) != listed:
-        raise FlowError(f"router counts {counts[-1]} violations, its report lists {listed}")
+        raise MeasureError(f"router counts {counts[-1]} violations, its report lists {listed}")
     return listed
 
 
@@ -91,7 +89,7 @@ def antenna_violations(log):
     """Nets that break the antenna rule, from the last check_antennas."""
     counts = ANTENNA_COUNT.findall(log)
     if not counts:
-        raise FlowError("no antenna check in the log")
+        raise MeasureError("no antenna check in the log")
     return int(counts[-1])
 
 
@@ -103,13 +101,13 @@ def run_logged(command, log_path, env=None):
     with open(log_path, "w") as log:
         status = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, env=env).returncode
     if status:
-        raise FlowError(f"{command[0]} exited {status}, see {log_path}")
+        raise MeasureError(f"{command[0]} exited {status}, see {log_path}")
 
 
 def run_flow(work):
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home:
-        raise FlowError("FLOW_HOME is not set")
+        raise MeasureError("FLOW_HOME is not set")
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
     run_logged(["make", "-C", flow_home, f"DESIGN_CONFIG={FLOW / 'config.mk'}",
@@ -120,7 +118,7 @@ def time_corners(work):
     """Worst slacks at each corner, one OpenROAD session a corner."""
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
-        raise FlowError("PDK_ROOT is not set")
+        raise MeasureError("PDK_ROOT is not set")
     for corner, liberty in CORNER_LIBS.items():
         env = dict(os.environ,
                    FLOW_RESULTS=str(work / "results" / DESIGN),
@@ -152,7 +150,7 @@ def figures(work):
                           ("violations", violations)):
         try:
             results[name] = measure()
-        except FlowError as error:
+        except MeasureError as error:
             results[name] = error
     return results
 
@@ -171,13 +169,13 @@ def main(argv=None):
         if not args.reports_only:
             run_flow(work)
             time_corners(work)
-    except (FlowError, OSError) as error:
+    except (MeasureError, OSError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
 
     status = 0
     for name, value in figures(work).items():
-        if isinstance(value, FlowError):
+        if isinstance(value, MeasureError):
             print(f"flow: {name}: {value}", file=sys.stderr)
             status = 1
         elif isinstance(value, int):

@@ -101,6 +101,15 @@ def read_ramp(folder, rows, start):
     return reads
 
 
+def spanned(results, min_span):
+    """Swings and CDS outputs of the reads, whose swings must span min_span."""
+    swing = [r["swing"] for r in results]
+    cds = [r["cds"] for r in results]
+    if np.ptp(swing) < min_span:
+        raise MeasureError(f"swings span {np.ptp(swing):.3f} V, less than {min_span} V")
+    return swing, cds
+
+
 def report(results):
     for r in results:
         print(f"* read {r['row']:2d}: swing {r['swing'] * 1e3:8.2f} mV  cds {r['cds'] * 1e3:8.2f} mV")
@@ -124,10 +133,7 @@ def main(argv=None):
             if args.dark_row is None or not 1 <= args.dark_row < args.rows:
                 raise MeasureError("the dark row must follow another row")
             results, time, shs, ctail, senses = read_gain(args.folder, args.rows, args.start)
-        swing = [r["swing"] for r in results]
-        cds = [r["cds"] for r in results]
-        if np.ptp(swing) < args.min_span:
-            raise MeasureError(f"swings span {np.ptp(swing):.3f} V, less than {args.min_span} V")
+        swing, cds = spanned(results, args.min_span)
         report(results)
         if args.mode == "ramp":
             print_figure("inl_pct_fs", nonlinearity_pct(swing, cds))

@@ -13,7 +13,7 @@ import numpy as np
 
 from tsuru.decks import run_decks
 from tsuru.frame import FULL_SCALE, phase_falls, phase_rises
-from tsuru.linearity import line_fit, nonlinearity_pct, read_gain
+from tsuru.linearity import line_fit, nonlinearity_pct, read_gain, spanned
 from tsuru.settle import slew_rate
 from tsuru.waves import MeasureError, print_figure, read_table, value_at
 
@@ -319,22 +319,33 @@ def run_model(folder, root, bench="model_bench"):
     return table
 
 
-def read_model(path):
-    """{frame: [(row, swing, cds)]} of the model bench's table."""
+def read_reads(path, values):
+    """(frame, row, value ...) of each line of a bench's read table, with
+    `values` finite numbers after the frame and row."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: missing")
-    frames = {}
+    reads = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if number == 1 and line.startswith("frame"):
             continue
         fields = line.split()
         try:
-            frame, row, swing, cds = int(fields[0]), int(fields[1]), float(fields[2]), float(fields[3])
-        except (ValueError, IndexError):
+            if len(fields) != 2 + values:
+                raise ValueError
+            read = (int(fields[0]), int(fields[1])) + tuple(float(x) for x in fields[2:])
+        except ValueError:
             raise MeasureError(f"{path}:{number}: not a read: {line[:60]!r}")
-        if not (math.isfinite(swing) and math.isfinite(cds)):
+        if not all(math.isfinite(x) for x in read[2:]):
             raise MeasureError(f"{path}:{number}: non-finite read")
+        reads.append(read)
+    return reads
+
+
+def read_model(path):
+    """{frame: [(row, swing, cds)]} of the model bench's table."""
+    frames = {}
+    for frame, row, swing, cds in read_reads(path, 2):
         frames.setdefault(frame, []).append((row, swing, cds))
     return frames
 
@@ -371,24 +382,7 @@ def model_figures(frames):
 def read_ramp(path):
     """[(exposure, swing, cds)] of the ramp bench's table past its dark frame,
     in ramp order."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: missing")
-    reads = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if number == 1 and line.startswith("frame"):
-            continue
-        fields = line.split()
-        try:
-            frame, row = int(fields[0]), int(fields[1])
-            exposure, swing, cds = (float(x) for x in fields[2:5])
-        except (ValueError, IndexError):
-            raise MeasureError(f"{path}:{number}: not a read: {line[:60]!r}")
-        if len(fields) != 5 or not all(math.isfinite(x) for x in (exposure, swing, cds)):
-            raise MeasureError(f"{path}:{number}: not a read: {line[:60]!r}")
-        if frame > 0:
-            reads.append((frame, row, exposure, swing, cds))
-    reads.sort()
+    reads = sorted(read for read in read_reads(path, 3) if read[0] > 0)
     if len(reads) != RAMP_STEPS:
         raise MeasureError(f"{path}: {len(reads)} ramp reads, {RAMP_STEPS} wanted")
     return [read[2:] for read in reads]
@@ -452,11 +446,7 @@ def write_ramp_log(reads, figures, path):
 
 def transistor_gain(folder, start=GAIN_START, rows=GAIN_ROWS, span=GAIN_SPAN):
     """Column gain of the gain bench's run in folder, as its own post reads it."""
-    results = read_gain(folder, rows, start)[0]
-    swing = [r["swing"] for r in results]
-    if np.ptp(swing) < span:
-        raise MeasureError(f"gain bench swings span {np.ptp(swing):.3f} V, under {span} V")
-    return line_fit(swing, [r["cds"] for r in results])[0]
+    return line_fit(*spanned(read_gain(folder, rows, start)[0], span))[0]
 
 
 def gain_error_pct(model, transistor):

@@ -110,8 +110,7 @@ def rejection_plot(folder, out, start=13e-6, rows=5, skip=1, amplitude=0.05):
     errors = psrr.ripple_errors(folder, start, rows, skip)
     points = np.asarray(errors[psrr.JUDGED], dtype=float)
     row, held, error = points.T
-    design = np.column_stack([np.cos(row), np.sin(row), np.cos(held), np.sin(held)])
-    solution, *_ = np.linalg.lstsq(design, error, rcond=None)
+    solution, _ = psrr.two_term_solution(points)
     phase = np.linspace(0, 2 * np.pi, 181)
     fig, axes = figure()
     for group_held in sorted(set(np.round(held, 6))):

@@ -99,11 +99,10 @@ def row_supply_errors(errors):
     return difference
 
 
-def two_term_fit(points):
+def two_term_solution(points):
     """Error = Re{X e^(j row phase)} + Re{Y e^(j reset phase)}, least squares.
 
-    Returns |X|, |Y| and the largest residual. The ripple is small, so its
-    paths add, and |X| + |Y| is the error at the worst pair of phases.
+    Returns the cosine and sine parts of X and Y, and the largest residual.
     """
     points = np.asarray(points, dtype=float)
     if points.ndim != 2 or len(points) < 5:
@@ -113,7 +112,14 @@ def two_term_fit(points):
     if np.linalg.matrix_rank(design, tol=1e-6) < 4:
         raise MeasureError("the cases do not separate the two phases")
     solution, *_ = np.linalg.lstsq(design, error, rcond=None)
-    residual = float(np.max(np.abs(design @ solution - error)))
+    return solution, float(np.max(np.abs(design @ solution - error)))
+
+
+def two_term_fit(points):
+    """|X|, |Y| and the largest residual of the two-term fit. The ripple is
+    small, so its paths add, and |X| + |Y| is the error at the worst pair of
+    phases."""
+    solution, residual = two_term_solution(points)
     return math.hypot(*solution[:2]), math.hypot(*solution[2:]), residual
 
 
