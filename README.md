@@ -34,7 +34,8 @@ Gain and offset come from 20 mismatch samples at each corner. Both
 configurations ended SIGNOFF PASS, with all four planted faults caught, in
 46 minutes on 8 cores (29,300 s of ngspice analysis time). A second
 clean-clone run, after the datasheet's commit, gave the same verdicts and
-figures in 50 minutes (34,600 s).
+figures in 50 minutes (34,600 s), and a third, on the commit that follows
+it, in 54 minutes (37,500 s).
 `doc/datasheet.rst` has each corner, the schematic and the model.
 
 | Figure (row) | Limit | Result, worst corner | Met |
