@@ -229,7 +229,7 @@ bench at each corner that section 4 of the datasheet lists.
      - the rejection command ran its seven cases one after another, 670 s at one corner
      - six cases side by side, one ngspice thread each; the row-supply diagnostic taken as both supplies minus AVDD alone
      - CPU and wall-time record of the CI log
-     - six runs side by side. Listing the rejection bench first in signoff/tsuru.toml did not move it, because signoff starts the benches in the order of the locked rows. The whole run of both configurations took 46 minutes on 8 cores (.ci/run in a clean clone, 29,300 s of ngspice analysis time, of which rejection 14,000 s and the 80 gain samples 7,200 s), and 50 minutes in a second clean clone with the model bench running its two simulations side by side (34,600 s); a third clean clone, with no change to any bench, took 54 minutes (37,500 s, rejection 17,100 s), so the same work varies by about a tenth in CPU time on this machine. CI is bound by CPU time, so 30 minutes needs about a third less of it, and the extracted rejection runs (about 12 minutes each with six side by side) are the place to take it from; not near 30 minutes, open
+     - six runs side by side. Listing the rejection bench first in signoff/tsuru.toml did not move it, because signoff starts the benches in the order of the locked rows. The whole run of both configurations took 46 minutes on 8 cores (.ci/run in a clean clone, 29,300 s of ngspice analysis time, of which rejection 14,000 s and the 80 gain samples 7,200 s), and 50 minutes in a second clean clone with the model bench running its two simulations side by side (34,600 s); a third clean clone, after a clean-up of the measurement code that changed no deck, took 54 minutes (37,500 s, rejection 17,100 s), 8 % more ngspice time than the second for the same decks. CI is bound by CPU time, so 30 minutes needs about a third less of it, and the extracted rejection runs (about 12 minutes each with six side by side) are the place to take it from; not near 30 minutes, open
    * - T7
      - minor
      - no transistor run reads a full-scale or saturated pixel in the frame

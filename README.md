@@ -34,8 +34,11 @@ Gain and offset come from 20 mismatch samples at each corner. Both
 configurations ended SIGNOFF PASS, with all four planted faults caught, in
 46 minutes on 8 cores (29,300 s of ngspice analysis time). A second
 clean-clone run, after the datasheet's commit, gave the same verdicts and
-figures in 50 minutes (34,600 s), and a third, on the commit that follows
-it, in 54 minutes (37,500 s).
+figures in 50 minutes (34,600 s), and a third, after a clean-up of the
+measurement code that changed no deck, in 54 minutes (37,500 s). CI aims
+at 30 minutes and does not meet that aim: the run is bound by CPU time,
+and the rejection bench takes about half of it (`doc/design_review.rst`,
+T6, open).
 `doc/datasheet.rst` has each corner, the schematic and the model.
 
 | Figure (row) | Limit | Result, worst corner | Met |
