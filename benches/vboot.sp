@@ -5,7 +5,13 @@ Tsuru VBOOT against AVDD
 
 Vavdd   avdd  gnd {vdd}
 Ibias   avdd  ibias 5u
-Xbias   ibias vbp vbpc vbn vbnc vboot vwell avdd gnd bias
+Vrst    vrst  gnd 1.40
+
+* bias inside the drawn core, every pixel idle
+Xcore   vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst
++       0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++       avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd
++       vrst ctail cdrain col col ibias vbp vbpc vbn vbnc vboot vwell avdd gnd core
 
 .control
 dc vavdd 3.0 3.6 0.05

@@ -900,8 +900,8 @@ finish_cell {ibias vbp vbpc vbn vbnc vboot vwell avdd gnd} $jumped
 # ------------------------------------------------------------------------------
 # core
 # ------------------------------------------------------------------------------
-# Pixels 0 and 1 abut in a column at the left, and the foot and the bias stand
-# beside it over one channel holding a track for every port shared between
+# The sixteen pixels abut in a column at the left, and the foot and the bias
+# stand beside its foot over one channel holding a track for every port shared between
 # leaves. The column's buses run straight down to their tracks on Metal4.
 # Each port of the foot and the bias drops to its track on Metal4 in the gap
 # to the left of its leaf. A pixel's own lines (sense, rst, sel) end in a
@@ -920,7 +920,7 @@ set leaf_y [expr {$channel_top + 2.0}]
 # pixel column
 set column_x 1.5
 lassign $leaf(pixel.box) lx ly rx
-foreach row {0 1} {
+for {set row 0} {$row < 16} {incr row} {
     set y [expr {$leaf_y + $row * $pixel_pitch}]
     box [fmt [expr {$column_x + $lx}]]um [fmt [expr {$y + $ly}]]um \
         [fmt [expr {$column_x + $lx}]]um [fmt [expr {$y + $ly}]]um

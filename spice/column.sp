@@ -8,33 +8,14 @@
 + vrst ibias shs shr outs outr vddl avdd gnd
 
 * ------------------------------------------------------------------------------
-* Bias and column foot
+* Drawn core: sixteen pixels, column foot and bias
 * ------------------------------------------------------------------------------
-
-Xbias    ibias vbp vbpc vbn vbnc vboot vwell avdd gnd  bias
 * The feedback is taken at the column line, where the samples are.
-Xfoot    ctail cdrain col col vwell vbp vbpc vbn vbnc avdd gnd  col_amp
 
-* ------------------------------------------------------------------------------
-* Pixels
-* ------------------------------------------------------------------------------
-
-Xpixel0  sense0  vrst rst0  sel0  ctail cdrain vwell gnd pixel
-Xpixel1  sense1  vrst rst1  sel1  ctail cdrain vwell gnd pixel
-Xpixel2  sense2  vrst rst2  sel2  ctail cdrain vwell gnd pixel
-Xpixel3  sense3  vrst rst3  sel3  ctail cdrain vwell gnd pixel
-Xpixel4  sense4  vrst rst4  sel4  ctail cdrain vwell gnd pixel
-Xpixel5  sense5  vrst rst5  sel5  ctail cdrain vwell gnd pixel
-Xpixel6  sense6  vrst rst6  sel6  ctail cdrain vwell gnd pixel
-Xpixel7  sense7  vrst rst7  sel7  ctail cdrain vwell gnd pixel
-Xpixel8  sense8  vrst rst8  sel8  ctail cdrain vwell gnd pixel
-Xpixel9  sense9  vrst rst9  sel9  ctail cdrain vwell gnd pixel
-Xpixel10 sense10 vrst rst10 sel10 ctail cdrain vwell gnd pixel
-Xpixel11 sense11 vrst rst11 sel11 ctail cdrain vwell gnd pixel
-Xpixel12 sense12 vrst rst12 sel12 ctail cdrain vwell gnd pixel
-Xpixel13 sense13 vrst rst13 sel13 ctail cdrain vwell gnd pixel
-Xpixel14 sense14 vrst rst14 sel14 ctail cdrain vwell gnd pixel
-Xpixel15 sense15 vrst rst15 sel15 ctail cdrain vwell gnd pixel
+Xcore    sense0 sense1 sense2 sense3 sense4 sense5 sense6 sense7 sense8 sense9 sense10 sense11 sense12 sense13 sense14 sense15
++        rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7 rst8 rst9 rst10 rst11 rst12 rst13 rst14 rst15
++        sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++        vrst ctail cdrain col col ibias vbp vbpc vbn vbnc vboot vwell avdd gnd core
 
 * ------------------------------------------------------------------------------
 * Sample-and-hold
@@ -47,8 +28,8 @@ Xreset   col shr outr vboot vbp vbn vddl avdd gnd   sh_channel
 * Wire estimates
 * ------------------------------------------------------------------------------
 * The column line is the sensor's full-height line. The pixel buses need no
-* estimate, because each drawn pixel carries its 10 um of every bus and the
-* benches simulate its extraction.
+* estimate, because the drawn core carries every pixel's 10 um of each bus
+* and the benches simulate its extraction.
 
 Cline    col    gnd 2p
 

@@ -72,29 +72,14 @@ Rrst1   rst1_s  rst1   2k
 Crst1   rst1    0      0.5p
 
 * ------------------------------------------------------------------------------
-* Bias, column foot and pixels
+* Drawn core: bias, column foot and pixels
 * ------------------------------------------------------------------------------
 
-Xbias    ibias vbp vbpc vbn vbnc vboot vwell avdd 0  bias
-Xfoot    ctail cdrain col col vwell vbp vbpc vbn vbnc avdd 0  col_amp
+Xcore    sense0 sense1 vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst
++        0 rst1 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++        sel0 sel1 vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow
++        vrst ctail cdrain col col ibias vbp vbpc vbn vbnc vboot vwell avdd 0 core
 Cline    col   0  2p
-
-Xpixel0  sense0 vrst 0    sel0 ctail cdrain vwell 0 pixel
-Xpixel1  sense1 vrst rst1 sel1 ctail cdrain vwell 0 pixel
-Xpixel2  vrst   vrst 0    vrow ctail cdrain vwell 0 pixel
-Xpixel3  vrst   vrst 0    vrow ctail cdrain vwell 0 pixel
-Xpixel4  vrst   vrst 0    vrow ctail cdrain vwell 0 pixel
-Xpixel5  vrst   vrst 0    vrow ctail cdrain vwell 0 pixel
-Xpixel6  vrst   vrst 0    vrow ctail cdrain vwell 0 pixel
-Xpixel7  vrst   vrst 0    vrow ctail cdrain vwell 0 pixel
-Xpixel8  vrst   vrst 0    vrow ctail cdrain vwell 0 pixel
-Xpixel9  vrst   vrst 0    vrow ctail cdrain vwell 0 pixel
-Xpixel10 vrst   vrst 0    vrow ctail cdrain vwell 0 pixel
-Xpixel11 vrst   vrst 0    vrow ctail cdrain vwell 0 pixel
-Xpixel12 vrst   vrst 0    vrow ctail cdrain vwell 0 pixel
-Xpixel13 vrst   vrst 0    vrow ctail cdrain vwell 0 pixel
-Xpixel14 vrst   vrst 0    vrow ctail cdrain vwell 0 pixel
-Xpixel15 vrst   vrst 0    vrow ctail cdrain vwell 0 pixel
 
 * n+ photodiodes of about 30 fF
 Xdiode0  0 sense0 dantenna w=5.6u l=5.6u
