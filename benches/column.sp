@@ -3,7 +3,7 @@ Tsuru column: supply ramp, then one 16-row frame
 * column.sp: whole column with sequencer, 16-row frame
 * ------------------------------------------------------------------------------
 
-.param tramp=2u tinit=4u tstart=15u tpulse=1 tpulse_len=1u ripple=0 tripple=0 ripple_phase=0 row_ripple=0
+.param settled=0 tramp=2u tinit=4u tstart=15u tpulse=1 tpulse_len=1u ripple=0 tripple=0 ripple_phase=0 row_ripple=0
 .include benches/rig/column_rig.sp
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/column_logic"]
 

@@ -3,7 +3,7 @@ Tsuru supply rejection: 100 kHz ripple against the row
 * psrr.sp: rejection of AVDD ripple at the CDS output
 * ------------------------------------------------------------------------------
 
-.param tramp=2u tinit=7u tstart=13u tpulse=1 tpulse_len=1u ripple=0 tripple=6u ripple_phase=0 row_ripple=0
+.param settled=0 tramp=2u tinit=7u tstart=13u tpulse=1 tpulse_len=1u ripple=0 tripple=6u ripple_phase=0 row_ripple=0
 .include benches/rig/column_rig.sp
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/column_logic"]
 

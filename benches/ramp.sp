@@ -3,7 +3,7 @@ Tsuru ramp: one pixel read at ten levels, each after another row
 * ramp.sp: nonlinearity of one pixel over its range
 * ------------------------------------------------------------------------------
 
-.param tramp=2u tinit=9.8u tstart=4.8u tpulse=1 tpulse_len=1u ripple=0 tripple=0 ripple_phase=0 row_ripple=0
+.param settled=0 tramp=2u tinit=9.8u tstart=4.8u tpulse=1 tpulse_len=1u ripple=0 tripple=0 ripple_phase=0 row_ripple=0
 .include benches/rig/column_rig.sp
 
 * Rows 0 and 1 in turn, 2.5 us each. Pixel 1 stays dark, so every read of

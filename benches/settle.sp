@@ -3,7 +3,7 @@ Tsuru settling: full-scale steps into both phases
 * settle.sp: settling of both samples, phases stretched to 4 us
 * ------------------------------------------------------------------------------
 
-.param tramp=2u tinit=12.9u tstart=5u tpulse=1 tpulse_len=1u ripple=0 tripple=0 ripple_phase=0 row_ripple=0
+.param settled=0 tramp=2u tinit=12.9u tstart=5u tpulse=1 tpulse_len=1u ripple=0 tripple=0 ripple_phase=0 row_ripple=0
 .include benches/rig/column_rig.sp
 
 * Phases stretched to 4 us by the sequencer's tick counts

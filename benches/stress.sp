@@ -3,7 +3,7 @@ Tsuru stress: sample-and-hold channels through full-scale cycles
 * stress.sp: device voltages of both sample-and-hold channels
 * ------------------------------------------------------------------------------
 
-.param tramp=2u tinit=4u tstart=5u tpulse=15.0u tpulse_len=1u ripple=0 tripple=0 ripple_phase=0 row_ripple=0
+.param settled=0 tramp=2u tinit=4u tstart=5u tpulse=15.0u tpulse_len=1u ripple=0 tripple=0 ripple_phase=0 row_ripple=0
 .include benches/rig/column_rig.sp
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/column_logic"]
 

@@ -94,11 +94,29 @@ def run_folder(tmp_path):
     return tmp_path
 
 
+def figure_lines(out):
+    return [line for line in out.splitlines() if " = " in line]
+
+
 def test_figures_of_a_run(tmp_path, capsys):
     work = run_folder(tmp_path)
     assert flow.main(["--work", str(work), "--reports-only"]) == 0
-    printed = capsys.readouterr().out.splitlines()
-    assert printed == ["setup_slack_ns = -0.2315", "hold_slack_ns = 0.1784", "violations = 5"]
+    out = capsys.readouterr().out
+    assert figure_lines(out) == ["setup_slack_ns = -0.2315", "hold_slack_ns = 0.1784", "violations = 5"]
+    assert "* max slack at the fast corner: 39.6311 ns" in out
+    assert "* min slack at the slow corner: 1.4020 ns" in out
+
+
+def test_each_slack_is_the_worst_of_both_corners(tmp_path, capsys):
+    # the corners' reports swapped: the worst setup now comes from the fast
+    # report and the worst hold from the slow one
+    work = run_folder(tmp_path)
+    shutil.copy(CASES / "flow_slack_fast.rpt", work / "figures_slow.rpt")
+    shutil.copy(CASES / "flow_slack_slow.rpt", work / "figures_fast.rpt")
+    assert flow.main(["--work", str(work), "--reports-only"]) == 0
+    out = capsys.readouterr().out
+    assert figure_lines(out)[:2] == ["setup_slack_ns = -0.2315", "hold_slack_ns = 0.1784"]
+    assert "* max slack at the fast corner: -0.2315 ns" in out
 
 
 def test_missing_report_prints_no_figure(tmp_path, capsys):
@@ -107,4 +125,5 @@ def test_missing_report_prints_no_figure(tmp_path, capsys):
     assert flow.main(["--work", str(work), "--reports-only"]) == 1
     printed = capsys.readouterr().out
     assert "hold_slack_ns" not in printed
-    assert "setup_slack_ns = -0.2315" in printed
+    assert "setup_slack_ns" not in printed
+    assert "violations = 5" in printed

@@ -134,11 +134,18 @@ def figures(work):
     reports = work / "reports" / DESIGN
     logs = work / "logs" / DESIGN
 
+    def worst_of_corners(check):
+        slacks = {corner: worst_slack(read_report(work / f"figures_{corner}.rpt"), check)
+                  for corner in CORNER_LIBS}
+        for corner, slack in slacks.items():
+            print(f"* {check} slack at the {corner} corner: {slack:.4f} ns")
+        return min(slacks.values())
+
     def setup():
-        return worst_slack(read_report(work / "figures_slow.rpt"), "max")
+        return worst_of_corners("max")
 
     def hold():
-        return worst_slack(read_report(work / "figures_fast.rpt"), "min")
+        return worst_of_corners("min")
 
     def violations():
         route = route_violations(read_report(reports / "5_route_drc.rpt"),

@@ -1,9 +1,19 @@
 * ------------------------------------------------------------------------------
 * column_rig.sp: supplies, sequencer, row drivers and photodiodes
 * ------------------------------------------------------------------------------
-* The including deck sets tramp, tinit, tstart, tpulse, tpulse_len, ripple,
-* tripple (its start), ripple_phase, row_ripple, the photocurrents (from senseK to gnd) and the
-* d_cosim model named sequencer.
+* The including deck sets settled, tramp, tinit, tstart, tpulse, tpulse_len,
+* ripple, tripple (its start), ripple_phase, row_ripple, the photocurrents
+* (from senseK to gnd) and the d_cosim model named sequencer.
+
+* With settled=1 the supplies and IBIAS stand at their values from time zero,
+* so the transient starts from the column's operating point in the
+* sequencer's reset state (every reset line high, row 0 selected). Every row
+* is also selected from 1 ns until tramp, so that each pixel's node between
+* its input and select devices is left at the column's tail level, as after
+* its read in the frame before. At the operating point that node has no path
+* but leakage and would start anywhere, and with all rows selected there the
+* point took ten times longer. With settled=0 the supplies ramp from
+* zero over tramp.
 
 .include spice/sh_channel.sp
 .include spice/column.sp
@@ -12,12 +22,12 @@
 * Supplies and references
 * ------------------------------------------------------------------------------
 
-Vavdd   avdd_s  gnd    pwl(0 0 {tramp} {vdd})
+Vavdd   avdd_s  gnd    pwl(0 {settled*vdd} {tramp} {vdd})
 Vripple avdd_r  avdd_s sin(0 {ripple} 100k {tripple} 0 {ripple_phase})
 Ravdd   avdd_r  avdd   1
-Vvddl   vddl_s  gnd    pwl(0 0 {tramp} {vddl})
+Vvddl   vddl_s  gnd    pwl(0 {settled*vddl} {tramp} {vddl})
 Rvddl   vddl_s  vddl   1
-Vdrive  vdrive  gnd    pwl(0 0 {tramp} {vddl})
+Vdrive  vdrive  gnd    pwl(0 {settled*vddl} {tramp} {vddl})
 Vrow    vrow_s  gnd    {vdd}
 Vrowrip vrow    vrow_s sin(0 {row_ripple} 100k {tripple} 0 {ripple_phase})
 
@@ -26,7 +36,7 @@ Vrowrip vrow    vrow_s sin(0 {row_ripple} 100k {tripple} 0 {ripple_phase})
 * diode stalls the transient near zero bias.
 Vref    vrst_s  gnd    1.40
 Rref    vrst_s  vrst   200
-Ibias   avdd    ibias  pwl(0 0 {tramp} 5u)
+Ibias   avdd    ibias  pwl(0 {settled*5u} {tramp} 5u)
 
 * ------------------------------------------------------------------------------
 * Sequencer
@@ -46,7 +56,7 @@ Alogic  [clock rstn init] [dshs dshr dhold dsel15 dsel14 dsel13 dsel12 dsel11 ds
 
 * phases through the kit's buffers on the logic supply
 Aphase  [dshs dshr] [shs_d shr_d] to_phase
-.model to_phase dac_bridge out_low=0 out_high={vddl} t_rise=0.2n t_fall=0.2n
+.model to_phase dac_bridge out_low=0 out_high={vddl} out_undef=0 t_rise=0.2n t_fall=0.2n
 Xbufs   shs shs_d vdrive gnd sg13g2_buf_2
 Xbufr   shr shr_d vdrive gnd sg13g2_buf_2
 
@@ -59,10 +69,12 @@ Xbufr   shr shr_d vdrive gnd sg13g2_buf_2
 * and a floating sense node would start at zero bias.
 
 Vinitl  initl   gnd    pwl(0 1 {tinit} 1 {tinit+1n} 0)
+Vinits  initsel gnd    pwl(0 1 {tstart} 1 {tstart+1n} 0)
+Vinita  initall gnd    pwl(0 0 1n {settled} {tramp} {settled} {tramp+1n} 0)
 
 .subckt row_line logic line supply hold
 Alevel  [logic] [level] to_level
-.model to_level dac_bridge out_low=0 out_high=1 t_rise=2n t_fall=2n
+.model to_level dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=2n t_fall=2n
 Bdrive  drive 0 v=max(v(level), v(hold))*v(supply)
 Rline   drive line 2k
 Cline   line 0 0.5p
@@ -70,46 +82,49 @@ Cline   line 0 0.5p
 
 * The select devices are PMOS, on with their line low. The sequencer's
 * sel_line stays active high and this driver inverts it, so a selected line
-* sits at 0 V and takes no ripple from the row supply.
-.subckt row_select logic line supply
+* sits at 0 V and takes no ripple from the row supply. Row 0's line is also
+* held selected by initsel until tstart, as the sequencer's reset state
+* selects it, because the cosimulated outputs are not known at the operating
+* point.
+.subckt row_select logic line supply hold
 Alevel  [logic] [level] to_level
-.model to_level dac_bridge out_low=0 out_high=1 t_rise=2n t_fall=2n
-Bdrive  drive 0 v=(1 - v(level))*v(supply)
+.model to_level dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=2n t_fall=2n
+Bdrive  drive 0 v=(1 - max(v(level), v(hold)))*v(supply)
 Rline   drive line 2k
 Cline   line 0 0.5p
 .ends row_select
 
-Xrowsel0  dsel0  sel0  vrow       row_select
+Xrowsel0  dsel0  sel0  vrow initsel row_select
 Xrowrst0  drst0  rst0  vrow initl row_line
-Xrowsel1  dsel1  sel1  vrow       row_select
+Xrowsel1  dsel1  sel1  vrow initall row_select
 Xrowrst1  drst1  rst1  vrow initl row_line
-Xrowsel2  dsel2  sel2  vrow       row_select
+Xrowsel2  dsel2  sel2  vrow initall row_select
 Xrowrst2  drst2  rst2  vrow initl row_line
-Xrowsel3  dsel3  sel3  vrow       row_select
+Xrowsel3  dsel3  sel3  vrow initall row_select
 Xrowrst3  drst3  rst3  vrow initl row_line
-Xrowsel4  dsel4  sel4  vrow       row_select
+Xrowsel4  dsel4  sel4  vrow initall row_select
 Xrowrst4  drst4  rst4  vrow initl row_line
-Xrowsel5  dsel5  sel5  vrow       row_select
+Xrowsel5  dsel5  sel5  vrow initall row_select
 Xrowrst5  drst5  rst5  vrow initl row_line
-Xrowsel6  dsel6  sel6  vrow       row_select
+Xrowsel6  dsel6  sel6  vrow initall row_select
 Xrowrst6  drst6  rst6  vrow initl row_line
-Xrowsel7  dsel7  sel7  vrow       row_select
+Xrowsel7  dsel7  sel7  vrow initall row_select
 Xrowrst7  drst7  rst7  vrow initl row_line
-Xrowsel8  dsel8  sel8  vrow       row_select
+Xrowsel8  dsel8  sel8  vrow initall row_select
 Xrowrst8  drst8  rst8  vrow initl row_line
-Xrowsel9  dsel9  sel9  vrow       row_select
+Xrowsel9  dsel9  sel9  vrow initall row_select
 Xrowrst9  drst9  rst9  vrow initl row_line
-Xrowsel10 dsel10 sel10 vrow       row_select
+Xrowsel10 dsel10 sel10 vrow initall row_select
 Xrowrst10 drst10 rst10 vrow initl row_line
-Xrowsel11 dsel11 sel11 vrow       row_select
+Xrowsel11 dsel11 sel11 vrow initall row_select
 Xrowrst11 drst11 rst11 vrow initl row_line
-Xrowsel12 dsel12 sel12 vrow       row_select
+Xrowsel12 dsel12 sel12 vrow initall row_select
 Xrowrst12 drst12 rst12 vrow initl row_line
-Xrowsel13 dsel13 sel13 vrow       row_select
+Xrowsel13 dsel13 sel13 vrow initall row_select
 Xrowrst13 drst13 rst13 vrow initl row_line
-Xrowsel14 dsel14 sel14 vrow       row_select
+Xrowsel14 dsel14 sel14 vrow initall row_select
 Xrowrst14 drst14 rst14 vrow initl row_line
-Xrowsel15 dsel15 sel15 vrow       row_select
+Xrowsel15 dsel15 sel15 vrow initall row_select
 Xrowrst15 drst15 rst15 vrow initl row_line
 
 * ------------------------------------------------------------------------------
@@ -148,3 +163,9 @@ Xloadr  outr gnd cap_cmim w=18.26u l=18.26u
 
 
 .options method=gear reltol=1e-4
+
+* An open sampling capacitor leaves its buffer's gate with no DC path, and
+* the operating point of a settled start failed on it and fell back to a
+* transient one of about 40 s. 1 TOhm from every node, the size of gmin
+* beside every junction, gives the point in about a second.
+.options rshunt=1e12
