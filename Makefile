@@ -130,7 +130,7 @@ test: rtl
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    $(SIGNOFF) run $$config || status=$$?; \
 	done; \
-	$(PYTHON) -m tsuru.cpu_record build/signoff/tsuru || status=1; \
+	$(PYTHON) -m tsuru.cpu_record build/signoff/tsuru build/signoff/core || status=1; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 

@@ -28,6 +28,6 @@ save v(shs) v(shr) v(outr) v(outs) v(xcolumn.ctail) v(sense0) v(sense1) v(sense2
 option reltol=1e-3
 tran 10n 8.75u
 wrdata gain.txt v(shs) v(shr) v(outr) v(outs) v(xcolumn.ctail) v(sense0) v(sense1) v(sense2)
-rusage time
+shell env PYTHONPATH=$ROOT python3 -m tsuru.cpu_probe
 .endc
 .end

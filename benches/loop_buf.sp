@@ -60,6 +60,6 @@ ac dec 20 100 10g
 wrdata loop_in1p45_i.txt v(fbin) i(vprobe)
 alter vprobe ac = 1
 alter iprobe ac = 0
-rusage time
+shell env PYTHONPATH=$ROOT python3 -m tsuru.cpu_probe
 .endc
 .end

@@ -55,7 +55,7 @@ while n <= 3
   let n = n + 1
 end
 echo "op_departure_mv = $&departure"
-rusage time
+shell env PYTHONPATH=$ROOT python3 -m tsuru.cpu_probe
 .endc
 
 .end

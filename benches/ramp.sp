@@ -32,6 +32,6 @@ Bphoto0 sense0 gnd i=(time > 12.325e-6 && time - 2.325e-6 - 5e-6 * floor((time -
 save v(shs) v(shr) v(outr) v(outs) v(sel0) v(sense0) v(sense1)
 tran 2n 57.35u
 wrdata ramp.txt v(shs) v(shr) v(outr) v(outs) v(sel0) v(sense0) v(sense1)
-rusage time
+shell env PYTHONPATH=$ROOT python3 -m tsuru.cpu_probe
 .endc
 .end

@@ -25,6 +25,6 @@ Bphoto1 sense1 gnd i=(time > 12.95u && time < 13.5u) ? 1u * max(v(sense1) - 0.12
 save v(shs) v(shr) v(xcolumn.xsignal.cs) v(xcolumn.xreset.cs) v(xcolumn.xfoot.stage2) v(avdd) v(sense1)
 tran 1n 21.8u
 wrdata settle.txt v(shs) v(shr) v(xcolumn.xsignal.cs) v(xcolumn.xreset.cs) v(xcolumn.xfoot.stage2) v(avdd) v(sense1)
-rusage time
+shell env PYTHONPATH=$ROOT python3 -m tsuru.cpu_probe
 .endc
 .end

@@ -20,6 +20,6 @@ Bphoto2 sense2 gnd i=(time < 12.6u ? 15n : 0) * min(1, max(v(sense2) - 0.15, 0) 
 .control
 tran 2n 21.2u
 write stress.raw
-rusage time
+shell env PYTHONPATH=$ROOT python3 -m tsuru.cpu_probe
 .endc
 .end

@@ -35,6 +35,6 @@ alter rsense0 1
 ac lin 1 100k 100k
 let rejection = -20 * log10(mag(v(col)))
 echo "col_rejection_db = $&rejection"
-rusage time
+shell env PYTHONPATH=$ROOT python3 -m tsuru.cpu_probe
 .endc
 .end

@@ -19,5 +19,6 @@ meas dc vboot_min_v min v(vboot)
 meas dc vboot_max_v max v(vboot)
 let flat = 1000 * (vboot_max_v - vboot_min_v)
 echo "vboot_flat_mv = $&flat"
+shell env PYTHONPATH=$ROOT python3 -m tsuru.cpu_probe
 .endc
 .end

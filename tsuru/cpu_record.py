@@ -1,51 +1,126 @@
 # -----------------------------------------------------------------------------
-# cpu_record.py: ngspice analysis time of each bench run
+# cpu_record.py: CPU time of each bench against its budget
 # -----------------------------------------------------------------------------
 
 import argparse
-import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
-TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
+from tsuru.cpu import LINE
+from tsuru.waves import MeasureError
+
+# Budgets in CPU seconds (user plus system), every corner and sample
+BUDGETS = {
+    "rejection":              3600,
+    "gain and offset":        2800,
+    "model":                  1200,
+    "column":                 1200,
+    "ramp, settle, stress":   2000,
+    "noise, loops, supply":   200,
+    "faults, core, logic":    1000,
+}
+
+GROUPS = {
+    "psrr":      "rejection",
+    "gain":      "gain and offset",
+    "model":     "model",
+    "column":    "column",
+    "ramp":      "ramp, settle, stress",
+    "settle":    "ramp, settle, stress",
+    "stress":    "ramp, settle, stress",
+    "noise":     "noise, loops, supply",
+    "loop_col":  "noise, loops, supply",
+    "loop_buf":  "noise, loops, supply",
+    "supply_ac": "noise, loops, supply",
+    "vboot":     "noise, loops, supply",
+    "flow":      "faults, core, logic",
+    "sequencer": "faults, core, logic",
+}
+
+# Only the column's own configuration is split by bench. The drawn core's
+# configuration and every fault rerun count against the last group.
+COLUMN_CONFIG = "tsuru"
+TOP_LOGS = ("command.log", "run.log")
 
 
-def bench_times(folder):
-    """{bench: [seconds of each run]} from the run logs of one signoff run.
+def run_cpu(run):
+    """CPU seconds of one run folder, from the CPU lines of its own log.
 
-    A run is spec/BENCH/RUN/run.log; a command bench's own ngspice runs
-    below spec/BENCH/RUN/CASE/ are added to that run.
+    A command bench prints its own time with its children's, so the logs
+    of the ngspice runs it started below the folder are not added again.
     """
-    spec = Path(folder) / "spec"
-    times = defaultdict(list)
-    for run in sorted(p for p in spec.glob("*/*") if p.is_dir()):
-        logs = [run / "run.log"] + sorted(run.glob("*/run.log"))
-        found = [float(t) for log in logs if log.is_file()
-                 for t in TIME.findall(log.read_text(errors="replace"))]
-        times[run.parent.name].append(sum(found) if found else None)
-    return times
+    for name in TOP_LOGS:
+        log = run / name
+        if log.is_file():
+            found = LINE.findall(log.read_text(errors="replace"))
+            if found:
+                return sum(float(user) + float(system) for user, system in found)
+    raise MeasureError(f"{run}: no CPU line in {' or '.join(TOP_LOGS)}")
+
+
+def runs(config):
+    """(bench, run folder, fault) of every bench run below one signoff folder."""
+    config = Path(config)
+    found = [(p.parent.name, p, False) for p in sorted(config.glob("spec/*/*")) if p.is_dir()]
+    found += [(p.parent.name, p, True) for p in sorted(config.glob("faults/*/run/spec/*/*"))
+              if p.is_dir()]
+    return found
+
+
+def group_of(config_name, bench, fault):
+    if fault or config_name != COLUMN_CONFIG:
+        return "faults, core, logic"
+    if bench not in GROUPS:
+        raise MeasureError(f"bench {bench} has no CPU budget")
+    return GROUPS[bench]
+
+
+def record(configs):
+    """{group: {bench: [seconds of each run]}} and the runs that printed no time."""
+    table = defaultdict(lambda: defaultdict(list))
+    missing = []
+    for config in configs:
+        name = Path(config).name
+        for bench, run, fault in runs(config):
+            label = f"{name}:{bench}" + (" (fault)" if fault else "")
+            group = group_of(name, bench, fault)
+            try:
+                seconds = run_cpu(run)
+            except MeasureError as error:
+                missing.append(str(error))
+                continue
+            table[group][label].append(seconds)
+    if not table and not missing:
+        raise MeasureError(f"no bench runs under {', '.join(map(str, configs))}")
+    return table, missing
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="CPU record of the bench runs")
-    parser.add_argument("folder")
+    parser.add_argument("configs", nargs="+", help="signoff output folders, e.g. build/signoff/tsuru")
     args = parser.parse_args(argv)
-    times = bench_times(args.folder)
-    if not times:
-        print(f"cpu_record: no runs under {args.folder}/spec", file=sys.stderr)
+    try:
+        table, missing = record(args.configs)
+    except MeasureError as error:
+        print(f"cpu_record: {error}", file=sys.stderr)
         return 1
-    print("ngspice analysis time (CPU) of each bench, every corner and sample")
-    print(f"{'bench':<12} {'runs':>5} {'total s':>10} {'longest s':>10}")
+
+    print("CPU time (user plus system) of each bench, every corner and sample")
+    print(f"{'bench':<28} {'runs':>5} {'CPU s':>9} {'longest s':>10}")
     total = 0.0
-    for bench, runs in sorted(times.items()):
-        known = [t for t in runs if t is not None]
-        unknown = len(runs) - len(known)
-        note = f"  ({unknown} runs print no time)" if unknown else ""
-        total += sum(known)
-        print(f"{bench:<12} {len(runs):>5} {sum(known):>10.1f} {max(known, default=0):>10.1f}{note}")
-    print(f"{'all':<12} {sum(len(r) for r in times.values()):>5} {total:>10.1f}")
-    return 0
+    for group, budget in BUDGETS.items():
+        spent = 0.0
+        for label, seconds in sorted(table.get(group, {}).items()):
+            spent += sum(seconds)
+            print(f"{label:<28} {len(seconds):>5} {sum(seconds):>9.0f} {max(seconds):>10.1f}")
+        verdict = "within" if spent <= budget else "over"
+        print(f"  {group}: {spent:.0f} s of {budget} s budget, {verdict}")
+        total += spent
+    print(f"all benches: {total:.0f} CPU s of {sum(BUDGETS.values())} s budget")
+    for line in missing:
+        print(f"cpu_record: {line}", file=sys.stderr)
+    return 1 if missing else 0
 
 
 if __name__ == "__main__":

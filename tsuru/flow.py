@@ -11,6 +11,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from tsuru.cpu import print_own_cpu
 from tsuru.waves import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -193,4 +194,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    print_own_cpu()
+    sys.exit(status)

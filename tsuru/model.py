@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+from tsuru.cpu import print_own_cpu
 from tsuru.decks import run_decks
 from tsuru.frame import FULL_SCALE, phase_falls, phase_rises
 from tsuru.linearity import line_fit, nonlinearity_pct, read_gain, spanned
@@ -513,4 +514,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    print_own_cpu()
+    sys.exit(status)

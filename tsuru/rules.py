@@ -11,6 +11,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from tsuru.cpu import print_own_cpu
+
 # Layer numbers are read from the kit's layer properties,
 # ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp under $PDK_ROOT.
 LAYER_FILE = Path("ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
@@ -240,4 +242,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    print_own_cpu()
+    sys.exit(status)

@@ -9,6 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from tsuru.cpu import print_own_cpu
 from tsuru.waves import MeasureError, print_figure
 
 RTL     = "rtl/cds_sequencer.sv"
@@ -86,4 +87,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    print_own_cpu()
+    sys.exit(status)

@@ -121,6 +121,6 @@ Xload   out 0 cap_cmim w=18.26u l=18.26u
 save v(phase) v(sense0) v(col) v(xsignal.cs) v(out) v(xsignal.clk) v(sense1) v(vrst) v(rst1)
 tran 1n 52.1u
 wrdata blocks.txt v(phase) v(sense0) v(col) v(xsignal.cs) v(out) v(xsignal.clk) v(sense1) v(vrst) v(rst1)
-rusage time
+shell env PYTHONPATH=$ROOT python3 -m tsuru.cpu_probe
 .endc
 .end
