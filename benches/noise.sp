@@ -102,6 +102,6 @@ setplot previous
 wrdata noise_buffer.txt onoise_spectrum onoise_n.xbuffer.xcore.xrz.nr1
 let buffer = onoise_spectrum[0] / inoise_spectrum[0]
 echo "buffer_gain = $&buffer"
-rusage time
+shell env PYTHONPATH=$ROOT python3 -m tsuru.cpu_probe
 .endc
 .end
