@@ -3,31 +3,34 @@ Tsuru column gain: three rows at spread levels
 * gain.sp: column gain and offset from three rows
 * ------------------------------------------------------------------------------
 
-.param settled=1 tramp=0.1u tinit=0.2u tstart=1.2u tpulse=1 tpulse_len=1u ripple=0 tripple=0 ripple_phase=0 row_ripple=0
+.param settled=1 tramp=0.1u tinit=0.15u tstart=0.2u tpulse=1 tpulse_len=1u ripple=0 tripple=0 ripple_phase=0 row_ripple=0
 .include benches/rig/column_rig.sp
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/column_logic"]
 
 * ------------------------------------------------------------------------------
 * Light
 * ------------------------------------------------------------------------------
-* Row 0 is lit to 0.75 V and row 1 to 0.15 V, each well before its row, and
-* row 2 stays dark after the bright row. Each light is 70 nA until its
+* Row 0 is read dark first, as the row before in a frame, so that both
+* sampling capacitors hold a reset-level sample. At the operating point
+* they hold nothing, and a first reset sample from 0 V read 6.6 mV low.
+* Row 1 is lit to 0.75 V and row 2 to 0.15 V, each well before its row,
+* and row 3 stays dark after the bright row. Each light is 70 nA until its
 * sense node is within 50 mV of its level and then fades out, so the level
 * holds at any corner and no sense node nears the zero bias where the kit's
 * diode stalls the transient. The light is cut just after the signal
 * sample, before RST rises.
 
-Bphoto0 sense0 gnd i=(time < 2.25u ? 70n : 0) * min(1, max(v(sense0) - 0.75, 0) / 0.05)
-Bphoto1 sense1 gnd i=(time < 4.75u ? 70n : 0) * min(1, max(v(sense1) - 0.15, 0) / 0.05)
+Bphoto1 sense1 gnd i=(time < 3.75u ? 70n : 0) * min(1, max(v(sense1) - 0.75, 0) / 0.05)
+Bphoto2 sense2 gnd i=(time < 6.25u ? 70n : 0) * min(1, max(v(sense2) - 0.15, 0) / 0.05)
 
 .control
-save v(shs) v(shr) v(outr) v(outs) v(xcolumn.ctail) v(sense0) v(sense1) v(sense2)
+save v(shs) v(shr) v(outr) v(outs) v(xcolumn.ctail) v(sense1) v(sense2) v(sense3)
 * The run starts from the column's operating point, not a power-up. reltol
 * 1e-3 and a 10 ns step ceiling are this bench's own, taken after a
 * comparison with 1e-4 and 2 ns over 20 mismatch samples at each corner.
 option reltol=1e-3
-tran 10n 8.75u
-wrdata gain.txt v(shs) v(shr) v(outr) v(outs) v(xcolumn.ctail) v(sense0) v(sense1) v(sense2)
+tran 10n 10.25u
+wrdata gain.txt v(shs) v(shr) v(outr) v(outs) v(xcolumn.ctail) v(sense1) v(sense2) v(sense3)
 shell env PYTHONPATH=$ROOT python3 -m tsuru.cpu_probe
 .endc
 .end

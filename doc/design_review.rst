@@ -155,19 +155,19 @@ The first cut brought out the findings below, which the plan did not have.
      - Fix
      - Covered by
      - Result so far
-   * - N1
+   * - F1
      - serious
      - selecting a row drops its sense node by about 0.17 of the ctail step, so a pixel integrated to 0.15 V reads below the column's range
      - select on the source side as a PMOS, so an unselected input device has no channel to ctail (T11)
      - gain bench prints select_kick_mv and selection_factor; ramp reads down to 0.13 V
      - kick -5.2 to 1.2 mV over the four corners (section 4 runs, extracted); fixed
-   * - N2
+   * - F2
      - serious
      - at ss_cold a switch closed before VBOOT had settled, its battery pulled VBOOT to 0.8 V, and the next switch turned on with its gate below ground for ten rows
      - 2 pF reservoir on VBOOT and a 2 uA follower; benches release the sequencer 3 us after the ramp
      - gain and ramp benches at ss_cold
      - gain and ramp met at ss_cold (signoff run); fixed
-   * - N3
+   * - F3
      - serious
      - the well filter's power-up bypass stayed on for tens of microseconds, so vwell carried the whole ripple
      - bypass gate filter cut from 8 us to 0.8 us

@@ -20,7 +20,7 @@ from tsuru.waves import MeasureError, print_figure, read_table, value_at
 
 BLOCKS_DECK = "benches/model/blocks.sp"
 GAIN_DECK = "benches/gain.sp"
-GAIN_START = 1.2e-6
+GAIN_START = 2.7e-6
 GAIN_ROWS = 3
 GAIN_SPAN = 1.0
 
