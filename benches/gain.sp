@@ -7,6 +7,13 @@ Tsuru column gain: three rows at spread levels
 .include benches/rig/column_rig.sp
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/column_logic"]
 
+* With the kit's mismatch models the settled operating point failed at
+* rshunt 1e12, and its transient fallback cost 40 s a sample. At 1e11 it
+* converges in about a second. The 10 pA this leaks from a sense node at
+* 1.4 V moves it 0.16 mV/us, which the swing, taken from the sense node at
+* both samples, carries too.
+.options rshunt=1e11
+
 * ------------------------------------------------------------------------------
 * Light
 * ------------------------------------------------------------------------------
@@ -25,10 +32,11 @@ Bphoto2 sense2 gnd i=(time < 6.25u ? 70n : 0) * min(1, max(v(sense2) - 0.15, 0) 
 
 .control
 save v(shs) v(shr) v(outr) v(outs) v(xcolumn.ctail) v(sense1) v(sense2) v(sense3)
-* The run starts from the column's operating point, not a power-up. reltol
-* 1e-3 and a 10 ns step ceiling are this bench's own, taken after a
-* comparison with 1e-4 and 2 ns over 20 mismatch samples at each corner.
-option reltol=1e-3
+* The run starts from the column's operating point, not a power-up. The
+* 10 ns step ceiling is this bench's own, taken after a comparison with 2 ns
+* over 20 mismatch samples at each corner. reltol stays 1e-4, because at
+* 1e-3 and at 5e-4 one to two of 20 samples stopped on a time step too
+* small when a reset line rose.
 tran 10n 10.25u
 wrdata gain.txt v(shs) v(shr) v(outr) v(outs) v(xcolumn.ctail) v(sense1) v(sense2) v(sense3)
 shell env PYTHONPATH=$ROOT python3 -m tsuru.cpu_probe

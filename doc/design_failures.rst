@@ -433,3 +433,45 @@ because the TopMetal straps did not fit. The core is now 100 um square in a
 135 um die. The detailed router then needed 27 iterations to clear one
 Metal3 spacing fault between clk and VDD near the die edge, and ends with no
 violation (``python3 -m tsuru.flow``).
+
+8 Settled start of the column benches
+=====================================
+
+8.1 Operating point with open sampling capacitors
+-------------------------------------------------
+
+The first settled start of the gain bench, with the supplies at their values
+from time zero, failed its operating point in gmin and source stepping and
+fell back to a transient one of about 40 s, longer than the power-up it
+replaced. Each sampling capacitor is open in the sequencer's reset state, so
+its buffer's gate has no DC path. The rig now sets rshunt to 1 TOhm, the size
+of gmin beside every junction, and the point is found in about a second
+(``signoff sim signoff/tsuru.toml gain``, tt, extracted core).
+
+8.2 Inner pixel node at the operating point
+-------------------------------------------
+
+With the settled start the dark row's offset at tt read -19.2 mV against
+-3.7 mV after a power-up. The node between an unselected pixel's input and
+select devices has no path at DC but leakage, and rshunt pulled it low, so
+selecting the row shared its charge with ctail and kicked the sense node by
+21 mV instead of 5 mV. The rig now selects every row from 1 ns until tramp,
+which leaves each such node at the tail level, as after its read in the
+previous frame. Selecting every row at the operating point itself did the
+same but took ten times longer to solve.
+
+8.3 First reset sample from an empty capacitor
+----------------------------------------------
+
+After the settled start the first row read 6.6 mV low at tt. Both sampling
+capacitors start empty, and the reset buffer, driven up from 0 V, was still
+ringing when SHR opened. The gain bench now reads a dark row first, as the
+row before in a frame, and judges the three rows after it.
+
+8.4 Looser tolerance
+--------------------
+
+reltol 1e-3 cut the gain bench's run by a third with the same figures at tt,
+but two of 20 mismatch samples at ss_cold stopped on a time step too small
+as a reset line rose, and at 5e-4 one of 20 at tt did the same. The bench
+keeps reltol 1e-4 and only raises its step ceiling from 2 ns to 10 ns.

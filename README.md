@@ -84,18 +84,20 @@ make column      # the whole column at tt, prints the 16-row frame
 make test        # what CI runs: unit tests, signoff run, CPU record, pending list
 ```
 
-`make layout` draws the core (pixel, column foot and bias) with Magic into
-`build/layout`, and every bench then simulates the extracted pixel, foot and
-bias. Other targets run one bench at one corner (`make ramp`, `make psrr`,
-`make noise`, `make settle`, `make stress`, `make gain`, `make loops`,
-`make model`, `make sequencer`, with `CORNER=ss_hot` and so on), and
-`make flow` takes the sequencer through the OpenROAD flow. Records too long
-for CI are made by their own targets and committed with their failures:
-`make mismatch` runs gain and offset over 300 mismatch samples
-(`MISMATCH_CORNERS=ss_hot` for one corner) into `doc/mismatch.log`,
-`make crossings` runs each block's shortest bench at the corner crossings
-of `benches/crossings.toml` into `doc/crossings.log`, and `make model-ramp`
-runs the model from dark to twenty full scales into `doc/model_ramp.log`.
+`make layout` draws the core (sixteen pixels, column foot and bias) with
+Magic into `build/layout`, and every bench then simulates the core's
+extraction, its routing included. Other targets run one bench at one corner
+(`make ramp`, `make psrr`, `make noise`, `make settle`, `make stress`,
+`make gain`, `make loops`, `make model`, `make sequencer`, with
+`CORNER=ss_hot` and so on), and `make flow` takes the sequencer through the
+OpenROAD flow. Records too long for CI are made by their own targets and
+committed with their failures: `make mismatch` runs gain and offset over 300
+mismatch samples (`MISMATCH_CORNERS=ss_hot` for one corner) into
+`doc/mismatch.log`, `make crossings` runs each block's shortest bench at the
+corner crossings of `benches/crossings.toml` into `doc/crossings.log`,
+`make psrr-diagnostics` runs the rejection bench with ripple on AVDD alone
+and on the row supply alone, and `make model-ramp` runs the model from dark
+to twenty full scales into `doc/model_ramp.log`.
 `make plots` draws the datasheet's plots into `doc/`.
 
 ## Layout of the repository
