@@ -117,6 +117,27 @@ crossings: rtl
 	        --out build/signoff/crossings 2>&1 | tee -a $(CROSSINGS_LOG); \
 	done
 
+# Ripple on AVDD alone and on the row supply alone, beside the judged run of
+# the psrr bench at each corner, once, outside CI. The log is written by this
+# target and committed as the record, failures included.
+PSRR_CORNERS := tt ff_cold
+PSRR_ARGS    := --start 1.2e-6 --rows 16 --skip 1 --amplitude 0.05
+PSRR_LOG     := doc/rejection_diagnostics.log
+
+.PHONY: psrr-diagnostics
+
+psrr-diagnostics: rtl $(PYDEPS) build/layout/gds/core.gds
+	@echo "# written by make psrr-diagnostics: signoff sim psrr, then python3 -m tsuru.psrr --diagnostics" > $(PSRR_LOG)
+	@for corner in $(PSRR_CORNERS); do \
+	    run=build/signoff/psrr-diagnostics/$$corner; \
+	    echo "## $$corner" >> $(PSRR_LOG); \
+	    $(SIGNOFF) sim $(CONFIG) psrr --corner $$corner --out $$run 2>&1 | tee -a $(PSRR_LOG); \
+	    case=$$run/spec/psrr/$$corner; \
+	    SIGNOFF_HEADER=$$case/header.spice SIGNOFF_NETLIST=$$case/cells.spice \
+	        $(PYTHON) -m tsuru.psrr $$case --deck benches/psrr.sp --diagnostics $(PSRR_ARGS) \
+	        2>&1 | tee -a $(PSRR_LOG); \
+	done
+
 # ------------------------------------------------------------------------------
 # What CI runs
 # ------------------------------------------------------------------------------
