@@ -18,7 +18,9 @@ Tsuru supply rejection: 100 kHz ripple against dark, mid and full-scale rows
 * is released 2.2 us into an earlier row, after both samples of that row are
 * held. The pixels of group 0 to 4 are released 1, 2, 2, 3 and 4 rows before
 * their reads, so every level meets the ripple at four sampling phases and
-* four phases of its last reset, with all four offsets between the two.
+* four phases of its last reset, with all four offsets between the two. An
+* unselected pixel's release holds more of the ripple than the reset of its
+* own read, so the bench errs on the severe side.
 
 Vkeep0  keep0  gnd pwl(0 1 {first - 0.3u}   1 {first - 0.3u + 1n}   0)
 Vkeep1  keep1  gnd pwl(0 1 {first + 2.2u}   1 {first + 2.2u + 1n}   0)
@@ -68,7 +70,8 @@ save v(shs) v(shr) v(outr) v(outs)
 + v(sense8) v(sense9) v(sense10) v(sense11) v(sense12) v(sense13) v(sense14) v(sense15)
 + v(rst0) v(rst1) v(rst2) v(rst3) v(rst4) v(rst5) v(rst6) v(rst7)
 + v(rst8) v(rst9) v(rst10) v(rst11) v(rst12) v(rst13) v(rst14) v(rst15)
-option reltol=1e-3
+* The 10 ns step ceiling is this bench's own, taken after a comparison with
+* 2 ns at every corner (doc/rejection_tolerance.log).
 tran 10n 41.25u
 set wr_singlescale
 wrdata psrr.txt v(shs) v(shr) v(outr) v(outs)
