@@ -134,12 +134,13 @@ def test_doubled_errors_cost_six_decibels(tmp_path, capsys):
     assert first == pytest.approx(decibels(abs(SAMPLING["full"]) + abs(HELD)), abs=0.02)
 
 
-def test_error_off_the_model_fails(tmp_path):
+def test_error_off_the_model_fails(tmp_path, capsys):
     errors = errors_of(SAMPLING, HELD)
     errors[7] += 0.5e-3
     write_run(tmp_path / "psrr_clean.txt", [0.0] * ROWS)
     write_run(tmp_path / "psrr_both.txt", errors)
     assert psrr.main(arguments(tmp_path)) == 1
+    assert "fit residual" in capsys.readouterr().err
 
 
 def test_first_row_is_not_judged(tmp_path, capsys):
@@ -152,15 +153,16 @@ def test_first_row_is_not_judged(tmp_path, capsys):
         decibels(abs(SAMPLING["full"]) + abs(HELD)), abs=0.02)
 
 
-def test_one_release_for_every_row_fails(tmp_path):
+def test_one_release_for_every_row_fails(tmp_path, capsys):
     locked = SCHEDULE[:1] + [(level, 2) for level, _ in SCHEDULE[1:]]
     write_case(tmp_path, "both", SAMPLING, HELD, locked)
     assert psrr.main(arguments(tmp_path)) == 1
+    assert "do not separate" in capsys.readouterr().err
 
 
 def test_held_phase_swept_over_part_of_a_period_fails():
-    rows = [{"level": "mid", "sampling": math.pi / 2 * k, "held": 0.3 * k, "error": 0.0}
-            for k in range(12)]
+    rows = [{"level": level, "sampling": math.pi / 2 * k, "held": 0.3 * k, "error": 0.0}
+            for k in range(12) for level in psrr.LEVELS]
     with pytest.raises(MeasureError, match="last reset"):
         psrr.fit(rows)
 
@@ -174,10 +176,11 @@ def test_identical_runs_fail():
 # Runs
 # -----------------------------------------------------------------------------
 
-def test_missing_rows_fail(tmp_path):
+def test_missing_rows_fail(tmp_path, capsys):
     write_run(tmp_path / "psrr_clean.txt", [0.0] * ROWS)
     write_run(tmp_path / "psrr_both.txt", errors_of(SAMPLING, HELD), rows=ROWS - 2)
     assert psrr.main(arguments(tmp_path)) == 1
+    assert "16 wanted" in capsys.readouterr().err
 
 
 def test_missing_file_fails(tmp_path):
@@ -187,25 +190,35 @@ def test_missing_file_fails(tmp_path):
     assert psrr.main(arguments(tmp_path)) == 1
 
 
-def test_garbled_line_fails(tmp_path):
+def test_garbled_line_fails(tmp_path, capsys):
     write_case(tmp_path, "both", SAMPLING, HELD)
     path = tmp_path / "psrr_both.txt"
     lines = path.read_text().splitlines()
     lines[300] = lines[300][:40] + " x7 " + lines[300][44:]
     path.write_text("\n".join(lines) + "\n")
     assert psrr.main(arguments(tmp_path)) == 1
+    assert "not a number row" in capsys.readouterr().err
 
 
-def test_row_at_no_level_fails(tmp_path):
+def test_row_at_no_level_fails(tmp_path, capsys):
     write_run(tmp_path / "psrr_clean.txt", [0.0] * ROWS, swings=dict(SWINGS, mid=0.35))
     write_run(tmp_path / "psrr_both.txt", errors_of(SAMPLING, HELD), swings=dict(SWINGS, mid=0.35))
     assert psrr.main(arguments(tmp_path)) == 1
+    assert "at no level" in capsys.readouterr().err
 
 
-def test_sense_node_near_zero_bias_fails(tmp_path):
+def test_missing_level_fails(tmp_path, capsys):
+    write_run(tmp_path / "psrr_clean.txt", [0.0] * ROWS, swings=dict(SWINGS, full=0.6))
+    write_run(tmp_path / "psrr_both.txt", errors_of(SAMPLING, HELD), swings=dict(SWINGS, full=0.6))
+    assert psrr.main(arguments(tmp_path)) == 1
+    assert "no full rows" in capsys.readouterr().err
+
+
+def test_sense_node_near_zero_bias_fails(tmp_path, capsys):
     write_run(tmp_path / "psrr_clean.txt", [0.0] * ROWS, swings=dict(SWINGS, full=1.33))
     write_run(tmp_path / "psrr_both.txt", errors_of(SAMPLING, HELD), swings=dict(SWINGS, full=1.33))
     assert psrr.main(arguments(tmp_path)) == 1
+    assert "under 0.1 V" in capsys.readouterr().err
 
 
 def test_diagnostics_print_each_supply(tmp_path, capsys):
@@ -223,10 +236,11 @@ def test_diagnostics_print_each_supply(tmp_path, capsys):
     assert "departs from both together by at most 0.000 mV" in out
 
 
-def test_diagnostics_need_the_judged_run(tmp_path):
+def test_diagnostics_need_the_judged_run(tmp_path, capsys):
     write_case(tmp_path, "avdd", SAMPLING, HELD)
     write_case(tmp_path, "row", SAMPLING, HELD)
     assert psrr.main(arguments(tmp_path, "--diagnostics")) == 1
+    assert "psrr_both.txt: missing" in capsys.readouterr().err
 
 
 # -----------------------------------------------------------------------------

@@ -132,11 +132,11 @@ def fit(rows):
 
     Returns {level: |X|}, |Y| and each row's residual.
     """
-    levels = [name for name in LEVELS if any(r["level"] == name for r in rows)]
-    if not levels:
-        raise MeasureError("no rows to fit")
+    levels = list(LEVELS)
     for name in levels:
         own = [r for r in rows if r["level"] == name]
+        if not own:
+            raise MeasureError(f"no {name} rows")
         for key, what in (("sampling", "sampling"), ("held", "last reset")):
             gap = largest_gap([r[key] for r in own])
             if gap > LARGEST_GAP:
