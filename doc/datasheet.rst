@@ -446,6 +446,37 @@ against -3.7 mV extracted at tt), and the offset row is judged with the kick
 in it. The column loop has 3 to 4 degrees less phase margin with the
 extracted buses. The other figures move by less than their margin.
 
+4.7 Core extraction against joined leaves
+-----------------------------------------
+
+Before every bench moved to the core's extraction, the ramp, settle and
+rejection benches were run at ss_hot and ff_cold on both netlists with the
+benches of that time: the pixel, column foot and bias each extracted alone
+and joined by ideal nets (commit aa0bf78), and the core with its sixteen
+pixels extracted as one cell, its 14 Metal3 tracks and Metal4 straps
+included (commit 170f1e8, with the settle bench probing the core's stage-2
+node). Each is one ``signoff sim signoff/tsuru.toml ramp settle psrr
+--corner ss_hot,ff_cold`` on that commit, the sample-and-hold schematic in
+both. The figures are listed below.
+
+==============================  ==========  ==========  ==========  ==========
+Figure                          ss_hot      ss_hot      ff_cold     ff_cold
+                                leaves      core        leaves      core
+==============================  ==========  ==========  ==========  ==========
+nonlinearity (% FS)             0.0023      0.0023      0.0031      0.0031
+signal settling (us)            0.676       0.676       0.497       0.498
+reset settling (us)             0.625       0.626       0.605       0.605
+stage-2 headroom (mV)           340         339         994         993
+rejection (dB)                  39.56       39.11       38.64       38.26
+AVDD alone (dB)                 50.30       50.19       45.51       45.48
+row supply alone (dB)           40.43       39.89       40.73       40.23
+==============================  ==========  ==========  ==========  ==========
+
+The core's routing costs 0.4 to 0.5 dB of rejection, almost all of it on the
+row-supply path, and moves nonlinearity and settling by less than their
+last printed digit. The row kept 2.3 dB of margin on the core, so the
+layout was not changed for it.
+
 5 Behaviour to note
 ===================
 

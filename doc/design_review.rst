@@ -309,3 +309,66 @@ sequencer. All are listed below.
      - CI grows past 30 minutes with serial steps
      - the crossings configuration lies outside signoff/; faults aim at loop_buf and the core's rule row; six rejection runs side by side
      - 46 minutes on 8 cores with both configurations (core.toml 30 s), with the model bench, the sequencer bench, the flow and four faults; over the 30 minutes aimed at; see T6
+
+6 Review of the signed-off column
+=================================
+
+The signed-off column was read as netlists, benches, layout script and
+extracted netlists, and its drawn core was measured. The findings below,
+and N2 of the review of the next phase, were closed as listed. Unless a
+result says otherwise it comes from the drawn core's extraction
+(capacitance only, its routing included) with the sample-and-hold as its
+schematic, in the clean-clone CI run that section 6 of the datasheet names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 24 24 20 18
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Result
+   * - W1
+     - serious
+     - every bench joined the separately extracted pixel, foot and bias by ideal nets, so the core's 14 Metal3 tracks, its Metal4 straps and their couplings (cdrain to ctail 3.8 fF, fb to ibias 1.9 fF) reached only loop_core
+     - the drawn core holds all sixteen pixels, drawn from the one pixel cell, and is the only drawn cell of signoff/tsuru.toml, so every bench simulates its flat extraction; the benches' netlists hold no pixel, col_amp or bias definition
+     - ramp, settle and psrr at ss_hot and ff_cold on both netlists (datasheet section 4.7); every bench of the CI run
+     - on the core nonlinearity and settling move by less than their last digit, and rejection loses 0.4 to 0.5 dB, mostly on the row-supply path (38.26 dB at ff_cold with the old bench); not mended, because the row kept 2.3 dB
+   * - W2
+     - serious
+     - noise added kT/C of a fixed 1 pF, took its tracking part from copies of the switch and Cs, never divided by the gain, and a test accepted a dead tracking path
+     - the noise bench tracks through the real column and sh_channel (level shifter, boot switch, Cs and buffer), with the battery's charge set at DC through a noiseless 1 GOhm; Cs is read from the run's cap_cmim instance; every part is divided by the column gain (and the buffers' by their own gain) measured in the run; the estimate fails when the switch's share lies outside half to twice 2kT/Cs
+     - noise bench at every corner, each part printed; tests of a dead path and of a switch share too small and too large
+     - CI_NOISE
+   * - W3
+     - moderate
+     - rejection was judged at one pixel level
+     - dark, mid-scale and full-scale rows interleaved in one run a corner, one fit with a shared held term and a sampling term per level, judged on the worst level and phase combination
+     - psrr bench at every corner
+     - CI_PSRR
+   * - W4
+     - minor
+     - setup slack was judged at the slow corner only and hold at the fast only
+     - each slack is the worst of both corners, each corner printed
+     - flow bench; unit tests with the corners' reports swapped
+     - setup 39.12 ns (slow; fast 39.63 ns), hold 0.178 ns (fast; slow 0.431 ns)
+   * - W5
+     - serious
+     - CI took 53 to 65 minutes on 8 cores against its 30-minute aim
+     - rejection in one settled run a corner, its AVDD-alone and row-supply-alone cases in ``make psrr-diagnostics``; gain samples from a settled operating point with a 10 ns step ceiling; nothing that gates removed
+     - CPU and wall time of every bench in the CI log
+     - CI_TIME
+   * - W6
+     - moderate
+     - the CI record printed ngspice's elapsed analysis time as CPU
+     - every deck ends by printing its own ngspice process's user and system time (tsuru/cpu_probe.py), every command bench its own with its children's, and tsuru/cpu_record.py sums them per bench against the plan's budgets
+     - CI log; unit tests of the record
+     - CI_CPU
+   * - N2
+     - serious
+     - three levels at eight fit points each would make each rejection run 2.6 times longer
+     - the levels share one run and one held term, so a corner is one settled run of 16 rows
+     - psrr bench CPU in the CI log
+     - CI_N2

@@ -52,7 +52,7 @@ def run_decks(cases, folder, root, jobs):
             case, (deck, params, result) = waiting.pop(0)
             work = Path(folder) / case
             work.mkdir(parents=True, exist_ok=True)
-            init = ["set num_threads=1", "set ng_nomodcheck",
+            init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue",
                     f"setcs sourcepath = ( $sourcepath {root} )"]
             init += [f"osdi {path}" for path in osdi]
             (work / ".spiceinit").write_text("\n".join(init) + "\n")

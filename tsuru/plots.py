@@ -106,27 +106,30 @@ def settle_plot(folder, out, row=1):
 # Rejection against ripple phase
 # -----------------------------------------------------------------------------
 
-def rejection_plot(folder, out, start=13e-6, rows=5, skip=1, amplitude=0.05):
-    errors = psrr.ripple_errors(folder, start, rows, skip)
-    points = np.asarray(errors[psrr.JUDGED], dtype=float)
-    row, held, error = points.T
-    solution, _ = psrr.two_term_solution(points)
+def rejection_plot(folder, out, start=1.2e-6, rows=16, skip=1, amplitude=0.05):
+    clean = psrr.read_run(folder / "psrr_clean.txt", start, rows)
+    rippled = psrr.read_run(folder / f"psrr_{psrr.JUDGED}.txt", start, rows)
+    judged = psrr.ripple_rows(clean, rippled, skip, psrr.JUDGED)
+    sampling, held, _ = psrr.fit_terms(judged)
+    levels = psrr.worst_levels(judged)
     phase = np.linspace(0, 2 * np.pi, 181)
     fig, axes = figure()
-    for group_held in sorted(set(np.round(held, 6))):
-        chosen = np.isclose(held, group_held)
-        curve = (solution[0] * np.cos(phase) + solution[1] * np.sin(phase)
-                 + solution[2] * np.cos(group_held) + solution[3] * np.sin(group_held))
+    for name, term in sampling.items():
+        own = [r for r in judged if r["level"] == name]
+        curve = term.real * np.cos(phase) + term.imag * np.sin(phase)
         line, = axes.plot(np.degrees(phase), curve * 1e3, linewidth=0.8)
-        axes.plot(np.degrees(row[chosen]) % 360, error[chosen] * 1e3, "o", color=line.get_color(),
-                  label=f"reset held at {np.degrees(group_held) % 360:.0f} deg")
-    worst, *_ = psrr.worst_error(points)
+        sampled = [r["error"] - (held.real * np.cos(r["held"]) + held.imag * np.sin(r["held"]))
+                   for r in own]
+        axes.plot([np.degrees(r["sampling"]) % 360 for r in own], np.array(sampled) * 1e3, "o",
+                  color=line.get_color(), label=f"{name} rows, less the held term")
+    worst = max(result[0] for result in levels.values())
     axes.axhline(worst * 1e3, color="k", linestyle="--", linewidth=0.8)
     axes.axhline(-worst * 1e3, color="k", linestyle="--", linewidth=0.8)
     axes.set_xlabel("ripple phase at the signal sample (deg)")
     axes.set_ylabel("CDS error (mV)")
-    axes.set_title(f"50 mV ripple on AVDD and row supply, {folder.name}: "
-                   f"worst {psrr.rejection_db(amplitude, worst):.1f} dB", fontsize=10)
+    axes.set_title(f"50 mV ripple on AVDD and row supply, {folder.name}: held term "
+                   f"{abs(held) * 1e3:.2f} mV, worst {psrr.rejection_db(amplitude, worst):.1f} dB",
+                   fontsize=9)
     axes.legend(fontsize=8)
     save(fig, out / "rejection.png")
 

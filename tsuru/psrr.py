@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+from tsuru.cpu import print_own_cpu
 from tsuru.decks import run_decks
 from tsuru.frame import READ_DELAY, phase_falls, phase_rises, row_results
 from tsuru.waves import MeasureError, print_figure, read_table, value_at
@@ -126,11 +127,11 @@ def largest_gap(phases):
     return float(np.max(gaps))
 
 
-def fit(rows):
+def fit_terms(rows):
     """Error = Re{X_level e^(j sampling)} + Re{Y e^(j held)}, least squares,
     with a sampling term X for each level and one held term Y.
 
-    Returns {level: |X|}, |Y| and each row's residual.
+    Returns {level: X}, Y (complex, volts) and each row's residual.
     """
     levels = list(LEVELS)
     for name in levels:
@@ -154,8 +155,14 @@ def fit(rows):
     if singular[-1] <= 0 or singular[0] / singular[-1] > MAX_CONDITION:
         raise MeasureError("the rows do not separate the sampling and held phases")
     solution, *_ = np.linalg.lstsq(design, error, rcond=None)
-    sampling = {name: math.hypot(*solution[2 * n:2 * n + 2]) for n, name in enumerate(levels)}
-    return sampling, math.hypot(*solution[-2:]), design @ solution - error
+    sampling = {name: complex(*solution[2 * n:2 * n + 2]) for n, name in enumerate(levels)}
+    return sampling, complex(*solution[-2:]), design @ solution - error
+
+
+def fit(rows):
+    """{level: |X|}, |Y| and each row's residual, as fit_terms."""
+    sampling, held, residuals = fit_terms(rows)
+    return {name: abs(term) for name, term in sampling.items()}, abs(held), residuals
 
 
 def worst_levels(rows, tolerance=FIT_TOLERANCE):
@@ -254,4 +261,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    print_own_cpu()
+    sys.exit(status)
