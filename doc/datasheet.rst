@@ -118,50 +118,65 @@ opens at 42, and the next stage reads OUTR minus OUTS from tick 42 to 50.
 =========
 
 The figures below come from the whole ``signoff run signoff/tsuru.toml``
-that ``.ci/run`` made in a clean clone, one run of every bench at each
-corner, with the pixel, column foot and bias simulated as their extracted
-layouts (capacitance only) and the sample-and-hold as its schematic. That
-run ended SIGNOFF PASS. Gain spread and offset sigma need mismatch samples
-and are given in section 4.1, the model's figures in section 4.5, and the
-same benches on the schematic in section 4.6. The gain without mismatch is
-the model bench's transistor run of the gain bench's three rows.
+that ``.ci/run`` made in a clean clone (section 6), one run of every bench
+at each corner, with the drawn core (sixteen pixels, column foot and bias)
+simulated as one extraction, capacitance only with its routing, and the
+sample-and-hold as its schematic. That run ended SIGNOFF PASS. Gain spread
+and offset sigma need mismatch samples and are given in section 4.1, the
+model's figures in section 4.5, and the same benches on the schematic in
+section 4.6. The gain without mismatch is the model bench's transistor run
+of the gain bench's three rows.
 
 ==============================  ==========  ========  ========  ========  ========
-Figure, extracted leaves        Limit       tt        ss_hot    ss_cold   ff_cold
+Figure, extracted core          Limit       tt        ss_hot    ss_cold   ff_cold
 ==============================  ==========  ========  ========  ========  ========
 frame error (% FS)              3.0         0.221     0.289     0.195     0.176
 full-scale swing (mV)           1200        1228      1232      1231      1225
 five times full scale (mV)      1200        1268      1275      1278      1256
 power (uW)                      400 at tt   313       275       278       360
-power-up (us)                   printed     1.80      1.91      1.87      1.69
+power-up (us)                   printed     1.79      1.90      1.85      1.67
 nonlinearity (% FS)             1.0         0.0029    0.0023    0.0035    0.0031
-signal settling (us)            1.0         0.569     0.676     0.475     0.497
-reset settling (us)             1.0         0.619     0.625     0.612     0.605
-gain, no mismatch               0.98-1.01   0.9999    1.0002    0.9999    0.9999
-rejection (dB)                  36          38.9      39.6      39.5      38.6
-AVDD alone (dB)                 printed     48.4      50.3      53.3      45.5
-row supply alone (dB)           printed     39.9      40.4      40.0      40.7
-noise at 105 C (uV rms)         450         382       366       366       401
+signal settling (us)            1.0         0.571     0.676     0.480     0.498
+reset settling (us)             1.0         0.620     0.626     0.613     0.605
+gain, no mismatch               0.98-1.01   0.9999    1.0002    0.9998    0.9999
+rejection, worst level (dB)     36          39.30     39.55     39.50     39.42
+rejection, dark rows (dB)       printed     39.30     39.55     39.50     39.42
+rejection, mid-scale (dB)       printed     39.43     39.61     39.63     39.91
+rejection, full scale (dB)      printed     39.76     39.86     39.88     40.24
+noise at 105 C (uV rms)         450         371       356       356       389
+Cs in the noise run (fF)        printed     1004      1104      1104      904
+noise, tracking path (uV)       printed     268       258       258       280
+noise, two buffers (uV)         printed     235       225       225       247
+noise, kT/C of both Cs (uV)     printed     102       97        97        108
+noise, switch share / 2kT/Cs    0.5 to 2    0.665     0.673     0.673     0.658
 switch stress, 1 ns (V)         3.6         3.300     3.041     3.219     3.600
-switch peak (V)                 3.7         3.329     3.045     3.294     3.644
-column loop PM (deg)            45          80.1      79.0      88.3      79.6
-column loop GM (dB)             10          17.1      18.6      14.8      15.8
+switch peak (V)                 3.7         3.329     3.045     3.291     3.644
+column loop PM (deg)            45          79.8      78.7      88.0      79.2
+column loop GM (dB)             10          17.0      18.5      14.8      15.7
 buffer loop PM (deg)            45          58.8      60.0      65.1      56.2
 buffer loop GM (dB)             10          33.1      36.1      30.0      30.3
-stage-2 headroom (mV)           0           662       340       305       994
-reset overshoot (mV)            printed     14.5      17.4      5.3       14.7
+stage-2 headroom (mV)           0           661       339       304       993
+reset overshoot (mV)            printed     15.0      17.9      5.5       15.3
 sense-node coupling (%)         1.0         0.19      0.15      0.12      0.25
 VBOOT over 3.0 to 3.6 V (mV)    50          6.5       6.7       6.3       6.3
 ==============================  ==========  ========  ========  ========  ========
 
 Every binding row above is met at every corner. The stretch rows are missed
-for signal settling at ss_hot (0.68 us against 0.5 us), for reset settling
-(0.61 to 0.63 us) and for rejection (38.6 to 39.6 dB against 46 dB). The
-switch stress at ff_cold is the supply itself (3.5999 V at the IP's AVDD
-pin, after the bench's 1 Ohm feed), so no node is held above AVDD. The
-noise figure is an estimate from .noise plus kT/C, not a transient noise
-run, and it counts the sampling switch's channel noise twice (in the
-tracking path and in kT/C), which overstates it. The switch stress at
+for signal settling at tt and ss_hot (0.57 and 0.68 us against 0.5 us), for
+reset settling (0.61 to 0.63 us) and for rejection (39.3 to 39.6 dB against
+46 dB). The dark rows set the rejection figure at every corner. The switch
+stress at ff_cold is the supply itself (3.5999 V at the IP's AVDD pin,
+after the bench's 1 Ohm feed), so no node is held above AVDD. The noise
+figure is an estimate from .noise plus kT/C, not a transient noise
+run. Its tracking part is taken at the sampling capacitor of the real
+signal channel (level shifter, boot switch, Cs and buffer) tracking pixel 0
+through the column, with the battery's charge set at DC to VBOOT through a
+noiseless 1 GOhm. Its kT/C uses the capacitance of that Cs instance as the
+run evaluates it at the corner and 105 C, and every part is divided by the
+column gain measured in the same run (the buffers' part also by the
+buffer's own gain). The estimate fails when the switch's own CDS-weighted
+share lies outside half to twice 2kT/Cs. It counts the switch's channel
+noise twice (in the tracking path and in kT/C), which overstates it. The switch stress at
 fast transistors, 105 C and 3.0 V, a crossing kept as a row, is 3.000 V.
 
 The stress figure is the largest voltage across any terminal pair of a
@@ -192,28 +207,33 @@ are plotted below, from the .noise run at tt and 105 C.
 ------------
 
 Gain and offset over 20 mismatch samples at each corner are listed below,
-from the whole ``signoff run signoff/tsuru.toml`` that ``.ci/run`` made in
-a clean clone, with the extracted pixel, foot and bias. The offset is the dark output
+from the whole ``signoff run signoff/tsuru.toml`` of the clean-clone CI run
+(section 6), on the core's extraction. The offset is the dark output
 after CDS of a row that follows a bright one, referred to its sense level
 before selection, so it holds the selection kick and both buffers.
 
 ==============================  ==========  ========  ========  ========  ========
 Figure                          Limit       tt        ss_hot    ss_cold   ff_cold
 ==============================  ==========  ========  ========  ========  ========
-offset sigma (mV)               1.5         0.765     0.797     0.748     0.748
-gain, mean + 3 sigma            1.01        1.0022    1.0023    1.0021    1.0022
-gain, mean - 3 sigma            0.98        0.9972    0.9978    0.9972    0.9972
+offset sigma (mV)               1.5         0.798     0.794     0.780     0.788
+gain, mean + 3 sigma            1.01        1.0025    1.0026    1.0024    1.0025
+gain, mean - 3 sigma            0.98        0.9972    0.9976    0.9972    0.9972
 ==============================  ==========  ========  ========  ========  ========
 
-Single ``signoff sim`` runs of the same 20 samples, with the buffer and
-sense voltages read at the sample instants, show that most of the offset
-sigma is the static offset between the two buffers (0.78 to 0.84 mV on the
-dark row) and that the selection kick adds 0.13 to 0.18 mV sigma. The
-offset mean follows the selection kick (section 5.1).
+The dark row's selection kick spans -3.2 to -2.6 mV at tt, 1.4 to 1.9 mV
+at ss_hot, -3.5 to -3.0 mV at ss_cold and -4.0 to -3.3 mV at ff_cold over
+the 20 samples. Single ``signoff sim`` runs of the same 20 samples on
+commit aa0bf78, with the buffer and sense voltages read at the sample
+instants, showed that most of the offset sigma is the static offset between
+the two buffers (0.78 to 0.84 mV on the dark row) and that the selection
+kick adds 0.13 to 0.18 mV sigma. The offset mean follows the selection kick
+(section 5.1).
 
 The 300-sample record was made at ss_hot, the corner with the largest
-20-sample offset sigma, by ``make mismatch MISMATCH_CORNERS=ss_hot`` with
-the same extracted leaves. doc/mismatch.log holds its summary and every
+20-sample offset sigma, by ``make mismatch MISMATCH_CORNERS=ss_hot`` on
+commit 2e081d2, with the pixel, foot and bias extracted apart and the gain
+bench of that time, which started from a power-up. It has not been rerun on
+the core's extraction. doc/mismatch.log holds its summary and every
 sample's figures, and the plot below is drawn from it.
 
 ==============================  ==========  ==========
@@ -230,17 +250,20 @@ selection kick sigma (mV)       printed     0.133
 .. image:: mismatch.png
 
 The offset sigma over 300 samples is 0.827 mV against 0.797 mV over the
-20 samples that CI runs at the same corner, so the 20-sample figure is not
-optimistic by more than its own spread.
+20 samples that CI ran at the same corner on the same commit, so the
+20-sample figure was not optimistic by more than its own spread.
 
 4.2 Drawn core
 --------------
 
-The drawn core (col_amp, bias and pixels 0 and 1, from layout/core.tcl) is
-clean in the kit's DRC deck and matches its schematic in LVS. Its own
-configuration, signoff/core.toml, judges the column loop on the extracted
-core with all 14 further pixels extracted too. The figures below come from
-one ``signoff run signoff/core.toml``.
+The drawn core (layout/core.tcl) holds the sixteen pixels, drawn from one
+pixel cell and abutted in a column, with the column foot and the bias beside
+its foot. It is clean in the kit's DRC deck and matches its schematic in
+LVS, and its extraction is the only drawn netlist that the benches of
+signoff/tsuru.toml simulate, so each bench's netlist holds no separate
+pixel, col_amp or bias definition. Its own configuration, signoff/core.toml,
+judges the column loop on the extracted core. The figures below come from
+the ``signoff run signoff/core.toml`` of the clean-clone CI run.
 
 ==============================  ==========  ========  ========  ========
 Figure                          Limit       tt        ss_hot    ff_cold
@@ -259,8 +282,8 @@ The sense capacitor's plate covers 2.5 um of the photodiode's half of the
 pitch. The LU.b and wide-line spacing rules are also measured on the core's
 GDS by tsuru/rules.py, with no violation.
 
-The drawn core is shown below (``make png``, layout/plot.py), with the two
-pixels beside the column foot and the bias.
+The drawn core is shown below (``make png``, layout/plot.py), with the
+sixteen pixels beside the column foot and the bias.
 
 .. image:: core.png
 
@@ -309,8 +332,8 @@ Figure                          Limit       Result      Run
 ==============================  ==========  ==========  ==============================================
 bench failures                  0           0           benches/logic/sequencer_tb.sv, Icarus, 25,212 phase checks over three frames, three mid-row resets and 32 CDS reads of the model
 unknown outputs after reset     0           0           benches/logic/sequencer_reset_tb.sv, Icarus, every output bit at 1,707 clock edges
-setup slack (ns)                0           39.12       stock OpenROAD flow (flow/), slow Liberty 1.08 V 125 C, 5 % derate
-hold slack (ns)                 0           0.178       same run, fast Liberty 1.32 V -40 C, 5 % derate
+setup slack (ns)                0           39.12       stock OpenROAD flow (flow/), worst of slow Liberty 1.08 V 125 C (39.12) and fast 1.32 V -40 C (39.63), 5 % derate
+hold slack (ns)                 0           0.178       same run, worst of fast (0.178) and slow (0.431), 5 % derate
 routing violations              0           0           same run, detailed-route DRC and antenna check
 ==============================  ==========  ==========  ==============================================
 
@@ -333,28 +356,30 @@ on the held sample, because the buffer is still settling from it when the
 switch opens. The open switch passes a share of each column step and
 droops. Each buffer maps the held sample by a quadratic and follows it with
 one time constant and a slew limit. The CDS output is OUTR minus OUTS. The
-parameters are listed below, with the fit at tt, which is also the model's
-default.
+parameters are listed below, with the fit at tt of the CI run of section 6.
+The model's default parameters in model/column_model.sv are the tt fit of
+an earlier run on the separately extracted leaves, and differ from these by
+under 2 % except DROOP, HOLD_MEMORY and MEMORY_KNEE.
 
 ==============  ===============================================  =========  ==========
 Parameter       Meaning                                          Unit       tt fit
 ==============  ===============================================  =========  ==========
-RESET_DROP      sense node below VRST after RST falls            V          8.56 mV
+RESET_DROP      sense node below VRST after RST falls            V          8.71 mV
 SENSE_CLAMP     sense node with its photodiode forward-biased    V          -0.42
-FOOT_0..2       column line against sense node, quadratic        V, 1, 1/V  gain 0.99992
-FOOT_TAU_NS     column settling time constant                    ns         34.6
+FOOT_0..2       column line against sense node, quadratic        V, 1, 1/V  gain 0.99991
+FOOT_TAU_NS     column settling time constant                    ns         34.5
 FOOT_RISE       column slew up                                   V/us       5.22
-FOOT_FALL       column slew down                                 V/us       6.02
+FOOT_FALL       column slew down                                 V/us       5.99
 COL_FLOOR       lowest column level                              V          -14 uV
 APERTURE_NS     switch opening after its phase                   ns         1.94
-SWITCH_TAU_NS   tracking time constant of switch and Cs          ns         6.23
+SWITCH_TAU_NS   tracking time constant of switch and Cs          ns         6.14
 PEDESTAL_0..2   held minus tracked level at opening, quadratic   V, 1, 1/V  -1.83 mV at 0.75 V
-HOLD_MEMORY     held-sample error per volt of upward step        V/V        37 ppm
-MEMORY_KNEE     upward step at which that error starts           V          0.985
+HOLD_MEMORY     held-sample error per volt of upward step        V/V        40 ppm
+MEMORY_KNEE     upward step at which that error starts           V          1.005
 FEEDTHROUGH     share of a column step reaching the held sample  1          -12 ppm
-DROOP_0..1      held sample drift, linear in its level           V/us       -0.37 uV/us at 0.75 V
+DROOP_0..1      held sample drift, linear in its level           V/us       -0.40 uV/us at 0.75 V
 BUFFER_0..2     output against held sample, quadratic            V, 1, 1/V  gain 0.99999
-BUFFER_TAU_NS   buffer time constant                             ns         30.9
+BUFFER_TAU_NS   buffer time constant                             ns         30.5
 BUFFER_SLEW     buffer slew                                      V/us       2.24
 ==============  ===============================================  =========  ==========
 
@@ -373,27 +398,29 @@ model's gain over the same three rows with it, and the model's ramp gain
 against the same transistor gain is printed as well.
 
 The figures below come from the same sign-off run as section 4, with the
-pixel, foot and bias extracted and the sample-and-hold as its schematic.
+core extracted and the sample-and-hold as its schematic. The transistor
+gain comes from the gain bench's settled run, which reads a dark row first
+(section 6.1).
 The specification bounds the gain error at 0.2 %. The project also holds it
 at 0.02 % (model_gain_resolution), and holds the fitted pedestal at tt
 within 4 mV (model_pedestal), about twice the main switch's channel and
-overlap charge over 1 pF. The transistor gains lie within 0.023 % of one,
-so a model fixed at a gain of one would meet 0.02 % at three corners, and
+overlap charge over 1 pF. The transistor gains lie within 0.017 % of one,
+so a model fixed at a gain of one would meet 0.02 % at every corner, and
 the pedestal row is the one that catches a slip of a block.
 
 ==============================  ==========  ========  ========  ========  ========
 Figure                          Limit       tt        ss_hot    ss_cold   ff_cold
 ==============================  ==========  ========  ========  ========  ========
-gain, transistors (gain bench)  printed     0.99991   1.00023   0.99986   0.99990
-gain, model, same three rows    printed     0.99989   1.00023   0.99986   0.99990
-gain error (%)                  0.2         0.0020    0.0004    0.0001    0.0001
+gain, transistors (gain bench)  printed     0.99988   1.00016   0.99983   0.99986
+gain, model, same three rows    printed     0.99990   1.00023   0.99986   0.99991
+gain error (%)                  0.2         0.0018    0.0065    0.0033    0.0043
 gain, model ramp                printed     0.99989   0.99991   0.99986   0.99991
-ramp gain error (%)             printed     0.0028    0.0317    0.0001    0.0004
-ramp nonlinearity (ppm FS)      printed     2.5       47.7      0.4       5.7
-frame error, model (% FS)       printed     0.011     0.021     0.014     0.009
+ramp gain error (%)             printed     0.0011    0.0249    0.0033    0.0046
+ramp nonlinearity (ppm FS)      printed     2.7       42.3      0.6       5.6
+frame error, model (% FS)       printed     0.011     0.020     0.014     0.009
 pedestal at 0.75 V (mV)         4 at tt     -1.83     -1.56     -1.87     -2.11
-held error, 1.25 V step (uV)    printed     9.8       410       0.2       -3.3
-largest fit residual (uV)       printed     14.3      71.0      8.0       5.6
+held error, 1.25 V step (uV)    printed     9.9       412       0.1       -3.5
+largest fit residual (uV)       printed     10.5      57.6      6.0       3.9
 ==============================  ==========  ========  ========  ========  ========
 
 The model's ramp, frame and fold-back are model figures. Its ramp gain
@@ -401,8 +428,8 @@ differs from its three-row gain at ss_hot because every read of the ramp
 steps the outputs down, while the gain bench's dark row follows its
 brightest (section 5.4). The planted fault boot_switch_width_digit
 (tests/faults/) enters the main switch 10 um wide instead of 1 um. The
-sign-off run caught it by model_pedestal, and a ``signoff sim`` of the
-model bench on a patched copy at tt gave a pedestal of -14.8 mV.
+sign-off run caught it by model_pedestal, with a pedestal of -14.8 mV at
+tt on the patched copy.
 
 Records too long for CI run on the model alone. ``make model-ramp`` runs
 it at its tt parameters over 256 exposures from dark to twenty full scales
@@ -418,9 +445,13 @@ transistors.
 -------------
 
 The same benches were run with every block as its schematic, so the drawn
-leaves' wiring is missing, with ``signoff sim signoff/tsuru.toml`` of every
-analog bench at the four corners, ``--schematic --samples 0``. The table
-below compares the main figures with section 4.
+core's wiring is missing, with ``signoff sim signoff/tsuru.toml`` of every
+analog bench at the four corners, ``--schematic --samples 0``, on commit
+aa0bf78. Those were the benches of that commit: the rejection bench at one
+pixel level, the noise estimate from copies of the switch and Cs, and the
+gain bench from a power-up. They have not been rerun with the present
+benches. The table below compares the main figures with the extracted
+figures of that commit.
 
 ==============================  ==========  ========  ========  ========  ========
 Figure, schematic               Limit       tt        ss_hot    ss_cold   ff_cold
@@ -492,8 +523,10 @@ inner node, for each sample. Over the 300 samples at ss_hot the kick is
 0.75 to 1.63 mV (sigma 0.133 mV) and k is 0.0004 to 0.0014 (section 4.1),
 and on the schematic the kick is -3.7 to -13.2 mV over the four corners
 (section 4.6). Single ``signoff sim`` runs of the gain bench without
-mismatch on the same extracted pixel gave k of 0.0009 (ss_hot) to 0.0086
-(ss_cold and ff_cold) and a dark kick of -5.2 to 1.2 mV. The readout is
+mismatch on commit aa0bf78 (extracted pixel) gave k of 0.0009 (ss_hot) to
+0.0086 (ss_cold and ff_cold) and a dark kick of -5.2 to 1.2 mV, and over
+the 20 samples of the CI run of section 6 the kick is -4.0 to 1.9 mV
+(section 4.1). The readout is
 judged from the sense node on, so the kick adds a dark offset of a few millivolts, and its
 mismatch is part of the residual offset. A signal sample therefore reads
 the sense node scaled by 1/(1 - k), which differs from one by under one
@@ -509,8 +542,7 @@ is where the input device and the switch work hardest. The overexposed row's
 sense node runs past zero and sits at about -0.42 V on its forward-biased
 photodiode when the signal is sampled. Its CDS output is 1.256 to 1.278 V, so
 it reads as a full-scale pixel, and the row after it reads within 2.2 mV
-(``signoff sim signoff/tsuru.toml column`` at the four corners, extracted
-leaves). The row overexposed_output holds that output at 1.2 V or more.
+(the CI run of section 6 at the four corners, extracted core). The row overexposed_output holds that output at 1.2 V or more.
 
 Photocurrent flows between RST falling and the reset sample, so the
 effective exposure is 0.45 us shorter than the frame and the reset sample of
@@ -526,17 +558,28 @@ The floating sense node keeps the ripple it held at its last RST fall, both
 through the pixel's well and through the reset gate, whose high level is the
 analog supply. The CDS error of a row is therefore the sum of a term set by
 the ripple phase at the sampling and a term set by the phase at the
-previous reset. The rejection bench runs two groups whose previous resets
-lie a quarter of the ripple period apart, each reading four rows a quarter
-period apart, with the ripple on AVDD and the row-driver supply together.
-A least-squares fit of both terms gives their amplitudes, and the worst
-error is their sum. AVDD alone is run and printed too, and the row supply
-alone is taken as the difference of the two, since the paths add.
+pixel's previous reset, and the first term moves with the pixel level.
 
-The plot below shows the CDS error of the eight judged rows at tt against
-the ripple phase at the signal sample, for both previous-reset groups, with
-the two-term fit and the worst error that it gives (``make plots``, from the
-tt run of the sign-off run of section 4).
+The rejection bench runs once a corner from a settled state, with the
+ripple on AVDD and the row-driver supply together, in phase, and a clean run
+of the same length beside it. After a leading row that is not judged, its
+15 rows read five groups of a dark, a mid-scale and a full-scale pixel, so
+each level meets the ripple at four sampling phases a quarter period apart.
+Each pixel's previous reset is released 2.2 us into an earlier row, one to
+four rows before its read, so each level also meets four phases of its last
+reset, with all four offsets between the two. One least-squares fit gives a
+sampling term for each level and a held term shared by all three, and the
+worst error of a level is its two terms added. The figure is the worst
+level. The fit fails when a level's residual exceeds 30 % of its worst
+error, when either phase leaves more than 120 degrees unswept, or when a
+sense node falls under 0.1 V. Ripple on AVDD alone and on the row supply
+alone is run by ``make psrr-diagnostics`` into doc/rejection_diagnostics.log
+(45.6 to 48.4 dB and 39.4 to 40.2 dB at tt and ff_cold, extracted core).
+
+The plot below shows the CDS error of the judged rows at tt, less the
+fitted held term, against the ripple phase at the signal sample, with each
+level's fitted sampling term and the worst error (``make plots``, from the
+tt run of the CI run of section 6).
 
 .. image:: rejection.png
 
@@ -552,8 +595,75 @@ run the sample is held
 0.28 mV high and reads 0.32 mV high at the output (0.027 % of full scale).
 At the other corners the same step leaves under 15 uV. These are
 transistor figures of the block run (extracted pixels and foot, schematic
-sample-and-hold) in ``signoff sim signoff/tsuru.toml model``. The gain bench reads
+sample-and-hold) in ``signoff sim signoff/tsuru.toml model`` on commit
+aa0bf78. In the CI run of section 6, on the extracted core, the held error
+of that step is 412 uV at ss_hot and under 10 uV elsewhere (section 4.5). The gain bench reads
 its dark row right after its brightest, so its gain at ss_hot (1.0002 in
 section 4) is about 0.03 % above the gain of a ramp whose reads step the
 outputs only down. The model carries the effect as HOLD_MEMORY above
 MEMORY_KNEE (section 4.5).
+
+6 Simulation time
+=================
+
+CI runs the unit tests and then ``signoff run`` of signoff/core.toml and
+signoff/tsuru.toml, which fills the machine's cores with single-thread
+ngspice runs. Every deck ends by printing the user and system time of its
+own ngspice process (tsuru/cpu_probe.py), every command bench prints its
+own with that of the simulations it started, and ``python3 -m
+tsuru.cpu_record`` adds them up per bench against the budgets below, which
+the CI log prints. A budget covers every corner, sample and planted fault.
+
+The run below is ``bash .ci/run`` in a clean clone of commit d54e0ac with an
+empty HOME, which ended SIGNOFF PASS for both configurations in 27 minutes
+(1,622 s) on 8 cores, with 10,333 s of user and system time for the whole
+run, the unit tests (91 s) included.
+
+==============================  ========  ========  =======================
+Bench                           Budget    CPU (s)   Runs
+==============================  ========  ========  =======================
+rejection (psrr)                3600      1846      4, two ngspice each
+gain and offset                 2800      3849      80
+model                           1200      999       4
+column                          1200      963       4
+ramp, settle, stress            2000      2041      4, 4 and 5
+noise, loops, supply, vboot     200       68        20
+faults, core, flow, sequencer   1000      314       16
+all benches                     12000     10080
+==============================  ========  ========  =======================
+
+The gain bench outgrows its share by 1,049 s and ramp, settle and stress
+theirs by 41 s, while rejection uses half of its share, so the whole stays
+within the 12,000 s that 30 minutes on 8 cores allows. Each gain sample
+took 44 to 60 s of CPU with every core busy. Its settled start saved less
+than planned, because the run needs a leading dark row to fill both
+sampling capacitors (doc/design_failures.rst section 8).
+
+6.1 Settled starts and step ceilings
+------------------------------------
+
+The gain bench starts from the column's operating point in the sequencer's
+reset state instead of a 2 us supply ramp and 3 us of waiting, reads a dark
+row before its three judged rows, and raises its step ceiling from 2 ns to
+10 ns at the same reltol of 1e-4. Both settings were run over the same 20
+mismatch samples at every corner (``signoff sim --samples 20`` of the deck
+of commit 9c25fd0 and of that of commit 170f1e8, both with the rig of
+9c25fd0 and on the core's extraction). The judged figures are listed below. The largest move
+is 0.00055 on the upper gain edge at ss_hot, against a tenth of that edge's
+margin of 0.00068.
+
+==============================  ========  ========  ========  ========
+Figure, 20 samples              tt        ss_hot    ss_cold   ff_cold
+==============================  ========  ========  ========  ========
+gain + 3 sigma, power-up, 2 ns  1.00294   1.00318   1.00279   1.00295
+gain + 3 sigma, settled, 10 ns  1.00250   1.00263   1.00237   1.00253
+gain - 3 sigma, power-up, 2 ns  0.99678   0.99712   0.99682   0.99679
+gain - 3 sigma, settled, 10 ns  0.99719   0.99759   0.99723   0.99716
+offset sigma (mV), power-up     0.804     0.808     0.784     0.793
+offset sigma (mV), settled      0.798     0.794     0.780     0.788
+==============================  ========  ========  ========  ========
+
+The rejection bench's 10 ns step ceiling was compared with 2 ns in the same
+way on its new deck, and the judged figure moved by at most 0.047 dB
+(doc/rejection_tolerance.log). A reltol of 1e-3 was tried on both benches
+and not taken (doc/design_failures.rst 8.4 and the same log).

@@ -2,14 +2,15 @@
 Tsuru design review
 ======================================
 
-The plan was reviewed before any circuit existed, and a second review of
-the plan added four cases. Each finding is kept below with its failing case,
+The plan was reviewed before any circuit existed, a second review of the
+plan added four cases, and later reviews read the first cut, the remaining
+plan and the signed-off column. Each finding is kept below with its failing case,
 its severity, the fix or the reason for none, and the run that covers it.
 Results name the run and say whether they come from the schematic, the
 model or an extracted layout. In sections 1 to 3, runs marked sim are
 single ``signoff sim`` runs of one bench and runs marked signoff run are the
 whole run of ``signoff/tsuru.toml`` on the first cut, all on the schematic.
-Sections 4 and 5 name their own runs.
+Sections 4 to 6 name their own runs.
 
 1 First review
 ==============
@@ -229,7 +230,7 @@ bench at each corner that section 4 of the datasheet lists.
      - the rejection command ran its seven cases one after another, 670 s at one corner
      - six cases side by side, one ngspice thread each; the row-supply diagnostic taken as both supplies minus AVDD alone
      - CPU and wall-time record of the CI log
-     - six runs side by side. Listing the rejection bench first in signoff/tsuru.toml did not move it, because signoff starts the benches in the order of the locked rows. The whole run of both configurations took 46 minutes on 8 cores (.ci/run in a clean clone, 29,300 s of ngspice analysis time, of which rejection 14,000 s and the 80 gain samples 7,200 s), and 50 minutes in a second clean clone with the model bench running its two simulations side by side (34,600 s); a third clean clone, after a clean-up of the measurement code that changed no deck, took 54 minutes (37,500 s, rejection 17,100 s), 8 % more ngspice time than the second for the same decks. CI is bound by CPU time, so 30 minutes needs about a third less of it, and the extracted rejection runs (about 12 minutes each with six side by side) are the place to take it from; not near 30 minutes, open
+     - six runs side by side. Listing the rejection bench first in signoff/tsuru.toml did not move it, because signoff starts the benches in the order of the locked rows. The whole run of both configurations took 46 minutes on 8 cores (.ci/run in a clean clone, 29,300 s of ngspice analysis time, which is elapsed time and not CPU (W6), of which rejection 14,000 s and the 80 gain samples 7,200 s), and 50 minutes in a second clean clone with the model bench running its two simulations side by side (34,600 s); a third clean clone, after a clean-up of the measurement code that changed no deck, took 54 minutes (37,500 s, rejection 17,100 s), 8 % more ngspice time than the second for the same decks. CI is bound by CPU time, so 30 minutes needs about a third less of it, and the extracted rejection runs (about 12 minutes each with six side by side) are the place to take it from; carried on as W5 in section 6
    * - T7
      - minor
      - no transistor run reads a full-scale or saturated pixel in the frame
@@ -341,13 +342,13 @@ schematic, in the clean-clone CI run that section 6 of the datasheet names.
      - noise added kT/C of a fixed 1 pF, took its tracking part from copies of the switch and Cs, never divided by the gain, and a test accepted a dead tracking path
      - the noise bench tracks through the real column and sh_channel (level shifter, boot switch, Cs and buffer), with the battery's charge set at DC through a noiseless 1 GOhm; Cs is read from the run's cap_cmim instance; every part is divided by the column gain (and the buffers' by their own gain) measured in the run; the estimate fails when the switch's share lies outside half to twice 2kT/Cs
      - noise bench at every corner, each part printed; tests of a dead path and of a switch share too small and too large
-     - CI_NOISE
+     - 371, 356, 356 and 389 uV rms at 105 C (tt, ss_hot, ss_cold, ff_cold), Cs 1004, 1104, 1104 and 904 fF, switch share 0.66 to 0.67 of 2kT/Cs; met
    * - W3
      - moderate
      - rejection was judged at one pixel level
      - dark, mid-scale and full-scale rows interleaved in one run a corner, one fit with a shared held term and a sampling term per level, judged on the worst level and phase combination
      - psrr bench at every corner
-     - CI_PSRR
+     - 39.30, 39.55, 39.50 and 39.42 dB, set by the dark rows at every corner (mid-scale 39.43 to 39.91 dB, full scale 39.76 to 40.24 dB); fit residual at most 7 % of the worst error; met
    * - W4
      - minor
      - setup slack was judged at the slow corner only and hold at the fast only
@@ -359,16 +360,16 @@ schematic, in the clean-clone CI run that section 6 of the datasheet names.
      - CI took 53 to 65 minutes on 8 cores against its 30-minute aim
      - rejection in one settled run a corner, its AVDD-alone and row-supply-alone cases in ``make psrr-diagnostics``; gain samples from a settled operating point with a 10 ns step ceiling; nothing that gates removed
      - CPU and wall time of every bench in the CI log
-     - CI_TIME
+     - 27 minutes on 8 cores (1,622 s) for both configurations in a clean clone of d54e0ac, down from 53 to 65; gain samples settled and with a 10 ns ceiling moved no judged figure by a tenth of its margin over 20 samples at each corner (datasheet section 6.1); the gain bench is over its CPU share by 1,049 s and written down there
    * - W6
      - moderate
      - the CI record printed ngspice's elapsed analysis time as CPU
      - every deck ends by printing its own ngspice process's user and system time (tsuru/cpu_probe.py), every command bench its own with its children's, and tsuru/cpu_record.py sums them per bench against the plan's budgets
      - CI log; unit tests of the record
-     - CI_CPU
+     - 10,080 s of CPU over all benches against the 12,000 s budget, each bench beside its share (datasheet section 6)
    * - N2
      - serious
      - three levels at eight fit points each would make each rejection run 2.6 times longer
      - the levels share one run and one held term, so a corner is one settled run of 16 rows
      - psrr bench CPU in the CI log
-     - CI_N2
+     - 1,846 s of CPU for the four corners against 3,600 s, the longest run 475 s

@@ -27,43 +27,42 @@ OUTS.
 ## Results
 
 The table below lists the worst corner of the whole `signoff run` of both
-configurations that `.ci/run` made in a clean clone, with the pixel, column
-foot and bias simulated as their extracted layouts (capacitance only) and
-the sample-and-hold as its schematic, at tt, ss_hot, ss_cold and ff_cold.
-Gain and offset come from 20 mismatch samples at each corner. Both
-configurations ended SIGNOFF PASS, with all four planted faults caught, in
-46 minutes on 8 cores (29,300 s of ngspice analysis time). A second
-clean-clone run, after the datasheet's commit, gave the same verdicts and
-figures in 50 minutes (34,600 s), and a third, after a clean-up of the
-measurement code that changed no deck, in 54 minutes (37,500 s). CI aims
-at 30 minutes and does not meet that aim: the run is bound by CPU time,
-and the rejection bench takes about half of it (`doc/design_review.rst`,
-T6, open).
-`doc/datasheet.rst` has each corner, the schematic and the model.
+configurations that `.ci/run` made in a clean clone of commit d54e0ac, with
+the drawn core (sixteen pixels, column foot and bias) simulated as one
+extraction, capacitance only with its routing, and the sample-and-hold as
+its schematic, at tt, ss_hot, ss_cold and ff_cold. Gain and offset come
+from 20 mismatch samples at each corner, and the model row from the
+real-number model against the same transistor run. Both configurations
+ended SIGNOFF PASS, with all four planted faults caught, in 27 minutes on
+8 cores (1,622 s, 10,333 s of user and system time).
+`doc/datasheet.rst` has each corner, the CPU time of each bench against its
+budget, the schematic and the model.
 
-| Figure (row) | Limit | Result, worst corner | Met |
-|---|---|---|---|
-| 16-row frame error at tt (frame_typical) | 1.5 % FS | 0.22 % FS | yes |
-| 16-row frame error, every corner (frame) | 3.0 % FS | 0.29 % FS at ss_hot | yes |
-| Column power at tt (power) | 400 uW | 313 uW (the four corners: 275 to 360 uW) | yes |
-| Nonlinearity, 1.25 V ramp (nonlinearity) | 1.0 % FS | 0.0035 % FS at ss_cold | yes |
-| Signal sample settling to 0.1 % (settling_signal) | 1.0 us | 0.68 us at ss_hot | yes |
-| Reset sample settling to 0.1 % (settling_reset) | 1.0 us | 0.63 us at ss_hot | yes |
-| Column gain, mean +/- 3 sigma, 20 samples (gain) | 0.98 to 1.01 | 0.9972 to 1.0023 | yes |
-| Residual offset sigma, 20 samples (offset) | 1.5 mV | 0.797 mV at ss_hot (0.827 mV over 300 samples) | yes |
-| Ripple on AVDD and row supply, worst phases (rejection) | 36 dB | 38.6 dB at ff_cold | yes |
-| Input-referred noise estimate at 105 C (noise) | 450 uV rms | 401 uV rms at ff_cold | yes |
-| Largest device pair voltage held 1 ns (switch_stress) | 3.6 V | 3.5999 V at ff_cold (AVDD itself) | yes |
-| Column loop phase and gain margin | 45 deg, 10 dB | 79.0 deg, 14.8 dB | yes |
-| Buffer loop phase and gain margin | 45 deg, 10 dB | 56.2 deg, 30.0 dB | yes |
-| Model against transistors on column gain (model_gain) | 0.2 % | 0.0020 % at tt | yes |
-| Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | yes |
-| Sequencer setup and hold slack, 20 MHz, 5 % derate | 0 ns | 39.12 ns, 0.178 ns | yes |
-| Sequencer routing violations | 0 | 0 | yes |
-| Drawn core: DRC, LVS, loop margin on the extracted core | clean, matched, 45 deg | clean, matched, 78.7 deg | yes |
+| Figure (row) | Limit | Result, worst corner | Netlist | Met |
+|---|---|---|---|---|
+| 16-row frame error at tt (frame_typical) | 1.5 % FS | 0.22 % FS | extracted core | yes |
+| 16-row frame error, every corner (frame) | 3.0 % FS | 0.29 % FS at ss_hot | extracted core | yes |
+| Column power at tt (power) | 400 uW | 313 uW (the four corners: 275 to 360 uW) | extracted core | yes |
+| Nonlinearity, 1.25 V ramp (nonlinearity) | 1.0 % FS | 0.0035 % FS at ss_cold | extracted core | yes |
+| Signal sample settling to 0.1 % (settling_signal) | 1.0 us | 0.68 us at ss_hot | extracted core | yes |
+| Reset sample settling to 0.1 % (settling_reset) | 1.0 us | 0.63 us at ss_hot | extracted core | yes |
+| Column gain, mean +/- 3 sigma, 20 samples (gain) | 0.98 to 1.01 | 0.9972 to 1.0026 | extracted core | yes |
+| Residual offset sigma, 20 samples (offset) | 1.5 mV | 0.798 mV at tt | extracted core | yes |
+| Ripple on AVDD and row supply, worst level and phases (rejection) | 36 dB | 39.30 dB at tt, dark rows | extracted core | yes |
+| Input-referred noise estimate at 105 C (noise) | 450 uV rms | 389 uV rms at ff_cold | extracted core, real channel | yes |
+| Largest device pair voltage held 1 ns (switch_stress) | 3.6 V | 3.5999 V at ff_cold (AVDD itself) | extracted core | yes |
+| Column loop phase and gain margin | 45 deg, 10 dB | 78.7 deg, 14.8 dB | extracted core | yes |
+| Buffer loop phase and gain margin | 45 deg, 10 dB | 56.2 deg, 30.0 dB | schematic buffer | yes |
+| Model against transistors on column gain (model_gain) | 0.2 % | 0.0065 % at ss_hot | model and extracted core | yes |
+| Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL | yes |
+| Sequencer setup and hold slack, both corners, 20 MHz, 5 % derate | 0 ns | 39.12 ns, 0.178 ns | routed sequencer | yes |
+| Sequencer routing violations | 0 | 0 | routed sequencer | yes |
+| Drawn core: DRC, LVS, loop margin on the extracted core | clean, matched, 45 deg | clean, matched, 78.7 deg | drawn core | yes |
 
 The stretch rows are missed: settling 0.68 us against 0.5 us and rejection
-38.6 dB against 46 dB. The signoff/pending list is empty.
+39.3 dB against 46 dB. The signoff/pending list is empty. CI's CPU budget
+per bench and the comparisons behind the settled starts of the gain and
+rejection benches are in section 6 of the datasheet.
 
 An open item, with its reason, goes into `signoff/pending`, which CI
 prints.
