@@ -200,25 +200,17 @@ def test_garbled_line_fails(tmp_path, capsys):
     assert "not a number row" in capsys.readouterr().err
 
 
-def test_row_at_no_level_fails(tmp_path, capsys):
-    write_run(tmp_path / "psrr_clean.txt", [0.0] * ROWS, swings=dict(SWINGS, mid=0.35))
-    write_run(tmp_path / "psrr_both.txt", errors_of(SAMPLING, HELD), swings=dict(SWINGS, mid=0.35))
+@pytest.mark.parametrize("level, swing, message", [
+    ("mid", 0.35, "at no level"),
+    ("full", 0.6, "no full rows"),
+    ("full", 1.33, "under 0.1 V"),
+])
+def test_rows_off_their_levels_fail(tmp_path, capsys, level, swing, message):
+    swings = dict(SWINGS, **{level: swing})
+    write_run(tmp_path / "psrr_clean.txt", [0.0] * ROWS, swings=swings)
+    write_run(tmp_path / "psrr_both.txt", errors_of(SAMPLING, HELD), swings=swings)
     assert psrr.main(arguments(tmp_path)) == 1
-    assert "at no level" in capsys.readouterr().err
-
-
-def test_missing_level_fails(tmp_path, capsys):
-    write_run(tmp_path / "psrr_clean.txt", [0.0] * ROWS, swings=dict(SWINGS, full=0.6))
-    write_run(tmp_path / "psrr_both.txt", errors_of(SAMPLING, HELD), swings=dict(SWINGS, full=0.6))
-    assert psrr.main(arguments(tmp_path)) == 1
-    assert "no full rows" in capsys.readouterr().err
-
-
-def test_sense_node_near_zero_bias_fails(tmp_path, capsys):
-    write_run(tmp_path / "psrr_clean.txt", [0.0] * ROWS, swings=dict(SWINGS, full=1.33))
-    write_run(tmp_path / "psrr_both.txt", errors_of(SAMPLING, HELD), swings=dict(SWINGS, full=1.33))
-    assert psrr.main(arguments(tmp_path)) == 1
-    assert "under 0.1 V" in capsys.readouterr().err
+    assert message in capsys.readouterr().err
 
 
 def test_diagnostics_print_each_supply(tmp_path, capsys):
