@@ -608,11 +608,12 @@ MEMORY_KNEE (section 4.5).
 
 CI runs the unit tests and then ``signoff run`` of signoff/core.toml and
 signoff/tsuru.toml, which fills the machine's cores with single-thread
-ngspice runs. Every deck ends by printing the user and system time of its
-own ngspice process (tsuru/cpu_probe.py), every command bench prints its
-own with that of the simulations it started, and ``python3 -m
-tsuru.cpu_record`` adds them up per bench against the budgets below, which
-the CI log prints. A budget covers every corner, sample and planted fault.
+ngspice runs. Every deck ends by printing the user, system and wall time of
+its own ngspice process (tsuru/cpu_probe.py), every command bench prints
+its own with the CPU time of the simulations it started, and ``python3 -m
+tsuru.cpu_record`` adds them up per bench, prints each bench's CPU and wall
+time and sets the CPU time against the budgets below, which the CI log
+prints. A budget covers every corner, sample and planted fault.
 
 The run below is ``bash .ci/run`` in a clean clone of commit d54e0ac with an
 empty HOME, which ended SIGNOFF PASS for both configurations in 27 minutes

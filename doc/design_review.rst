@@ -364,7 +364,7 @@ schematic, in the clean-clone CI run that section 6 of the datasheet names.
    * - W6
      - moderate
      - the CI record printed ngspice's elapsed analysis time as CPU
-     - every deck ends by printing its own ngspice process's user and system time (tsuru/cpu_probe.py), every command bench its own with its children's, and tsuru/cpu_record.py sums them per bench against the plan's budgets
+     - every deck ends by printing its own ngspice process's user, system and wall time (tsuru/cpu_probe.py), every command bench its own with its children's CPU, and tsuru/cpu_record.py prints CPU and wall time per bench and sets the CPU against the plan's budgets
      - CI log; unit tests of the record
      - 10,080 s of CPU over all benches against the 12,000 s budget, each bench beside its share (datasheet section 6)
    * - N2

@@ -3,6 +3,7 @@ import os
 import pytest
 
 from tsuru import cpu_probe, cpu_record
+from tsuru.cpu import LINE, print_own_cpu
 from tsuru.waves import MeasureError
 
 
@@ -13,19 +14,21 @@ def write_log(root, bench, run, text, name="run.log"):
     return folder
 
 
-def cpu(user, system):
-    return f"CPU: {user:.2f} s user, {system:.2f} s system\n"
+def cpu(user, system, wall=100.0):
+    return f"CPU: {user:.2f} s user, {system:.2f} s system, {wall:.2f} s wall\n"
 
 
 def test_user_and_system_add_up_per_bench(tmp_path):
     config = tmp_path / "tsuru"
-    write_log(config, "gain", "tt_sample_1", "x\n" + cpu(12.5, 0.5))
-    write_log(config, "gain", "tt_sample_2", cpu(7.0, 1.0))
-    write_log(config, "noise", "tt", cpu(1.0, 0.25))
+    write_log(config, "gain", "tt_sample_1", "x\n" + cpu(12.5, 0.5, 30.0))
+    write_log(config, "gain", "tt_sample_2", cpu(7.0, 1.0, 9.0))
+    write_log(config, "noise", "tt", cpu(1.0, 0.25, 2.0))
     table, missing = cpu_record.record([config])
     assert missing == []
-    assert sum(table["gain and offset"]["tsuru:gain"]) == pytest.approx(21.0)
-    assert table["noise, loops, supply"]["tsuru:noise"] == [pytest.approx(1.25)]
+    gain = table["gain and offset"]["tsuru:gain"]
+    assert sum(t[0] for t in gain) == pytest.approx(21.0)
+    assert sum(t[1] for t in gain) == pytest.approx(39.0)
+    assert table["noise, loops, supply"]["tsuru:noise"] == [(pytest.approx(1.25), pytest.approx(2.0))]
 
 
 def test_command_line_stands_for_its_children(tmp_path):
@@ -35,7 +38,7 @@ def test_command_line_stands_for_its_children(tmp_path):
     (run / "both").mkdir()
     (run / "both" / "run.log").write_text(cpu(25.0, 1.0))
     table, _ = cpu_record.record([config])
-    assert table["rejection"]["tsuru:psrr"] == [pytest.approx(32.0)]
+    assert table["rejection"]["tsuru:psrr"][0][0] == pytest.approx(32.0)
 
 
 def test_core_and_faults_count_against_the_last_group(tmp_path):
@@ -46,8 +49,8 @@ def test_core_and_faults_count_against_the_last_group(tmp_path):
     write_log(fault, "loop_buf", "tt", cpu(3.0, 0.0))
     table, _ = cpu_record.record([core, column])
     group = table["faults, core, logic"]
-    assert group["core:loop_core"] == [pytest.approx(2.0)]
-    assert group["tsuru:loop_buf (fault)"] == [pytest.approx(3.0)]
+    assert group["core:loop_core"][0][0] == pytest.approx(2.0)
+    assert group["tsuru:loop_buf (fault)"][0][0] == pytest.approx(3.0)
 
 
 def test_over_budget_is_printed_not_failed(tmp_path, capsys):
@@ -56,7 +59,7 @@ def test_over_budget_is_printed_not_failed(tmp_path, capsys):
     write_log(config, "vboot", "ff_cold", cpu(60.0, 0.0))
     assert cpu_record.main([str(config)]) == 0
     out = capsys.readouterr().out
-    assert "noise, loops, supply: 210 s of 200 s budget, over" in out
+    assert "noise, loops, supply: 210 CPU s of 200 s budget, over" in out
 
 
 def test_run_without_cpu_line_fails(tmp_path, capsys):
@@ -67,9 +70,11 @@ def test_run_without_cpu_line_fails(tmp_path, capsys):
     assert "no CPU line" in capsys.readouterr().err
 
 
-def test_garbled_cpu_line_fails(tmp_path):
+@pytest.mark.parametrize("line", ["CPU: 4 s user\n", "CPU: 4.00 s user, 1.00 s system\n",
+                                  "CPU: 4.00 s user, x s system, 9.00 s wall\n"])
+def test_garbled_cpu_line_fails(tmp_path, line):
     config = tmp_path / "tsuru"
-    write_log(config, "vboot", "tt", "CPU: 4 s user\n")
+    write_log(config, "vboot", "tt", line)
     _, missing = cpu_record.record([config])
     assert len(missing) == 1
 
@@ -86,4 +91,11 @@ def test_no_runs_fails(tmp_path):
 
 
 def test_probe_finds_no_ngspice_above_pytest():
-    assert cpu_probe.ngspice_cpu(os.getpid()) is None
+    assert cpu_probe.ngspice_times(os.getpid()) is None
+
+
+def test_own_wall_time_is_since_this_process_started(capsys):
+    print_own_cpu()
+    user, system, wall = (float(x) for x in LINE.findall(capsys.readouterr().out)[0])
+    assert 0 < wall < 3600
+    assert user + system < wall * os.cpu_count()

@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# cpu_record.py: CPU time of each bench against its budget
+# cpu_record.py: CPU and wall time of each bench against its budget
 # -----------------------------------------------------------------------------
 
 import argparse
@@ -44,8 +44,8 @@ COLUMN_CONFIG = "tsuru"
 TOP_LOGS = ("command.log", "run.log")
 
 
-def run_cpu(run):
-    """CPU seconds of one run folder, from the CPU lines of its own log.
+def run_times(run):
+    """(CPU, wall) seconds of one run folder, from the CPU line of its own log.
 
     A command bench prints its own time with its children's, so the logs
     of the ngspice runs it started below the folder are not added again.
@@ -55,7 +55,8 @@ def run_cpu(run):
         if log.is_file():
             found = LINE.findall(log.read_text(errors="replace"))
             if found:
-                return sum(float(user) + float(system) for user, system in found)
+                cpu = sum(float(user) + float(system) for user, system, _ in found)
+                return cpu, sum(float(wall) for _, _, wall in found)
     raise MeasureError(f"{run}: no CPU line in {' or '.join(TOP_LOGS)}")
 
 
@@ -77,7 +78,7 @@ def group_of(config_name, bench, fault):
 
 
 def record(configs):
-    """{group: {bench: [seconds of each run]}} and the runs that printed no time."""
+    """{group: {bench: [(CPU, wall) of each run]}} and the runs that printed no time."""
     table = defaultdict(lambda: defaultdict(list))
     missing = []
     for config in configs:
@@ -86,7 +87,7 @@ def record(configs):
             label = f"{name}:{bench}" + (" (fault)" if fault else "")
             group = group_of(name, bench, fault)
             try:
-                seconds = run_cpu(run)
+                seconds = run_times(run)
             except MeasureError as error:
                 missing.append(str(error))
                 continue
@@ -106,16 +107,18 @@ def main(argv=None):
         print(f"cpu_record: {error}", file=sys.stderr)
         return 1
 
-    print("CPU time (user plus system) of each bench, every corner and sample")
-    print(f"{'bench':<28} {'runs':>5} {'CPU s':>9} {'longest s':>10}")
+    print("CPU (user plus system) and wall time of each bench, every corner and sample")
+    print(f"{'bench':<28} {'runs':>5} {'CPU s':>9} {'wall s':>9} {'longest wall s':>15}")
     total = 0.0
     for group, budget in BUDGETS.items():
         spent = 0.0
-        for label, seconds in sorted(table.get(group, {}).items()):
-            spent += sum(seconds)
-            print(f"{label:<28} {len(seconds):>5} {sum(seconds):>9.0f} {max(seconds):>10.1f}")
+        for label, times in sorted(table.get(group, {}).items()):
+            cpu = sum(t[0] for t in times)
+            spent += cpu
+            print(f"{label:<28} {len(times):>5} {cpu:>9.0f} {sum(t[1] for t in times):>9.0f} "
+                  f"{max(t[1] for t in times):>15.1f}")
         verdict = "within" if spent <= budget else "over"
-        print(f"  {group}: {spent:.0f} s of {budget} s budget, {verdict}")
+        print(f"  {group}: {spent:.0f} CPU s of {budget} s budget, {verdict}")
         total += spent
     print(f"all benches: {total:.0f} CPU s of {sum(BUDGETS.values())} s budget")
     for line in missing:
