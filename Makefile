@@ -142,16 +142,20 @@ psrr-diagnostics: rtl $(PYDEPS) build/layout/gds/core.gds
 # What CI runs
 # ------------------------------------------------------------------------------
 
-# Unit tests, then every configuration whole, the CPU record and the open
-# items. A FAIL or ERROR verdict ends the run with signoff's own status.
+# Every configuration whole, the CPU record and the open items, with the
+# unit tests beside them on one core, since they share no file with the
+# sign-off. A failed test or a FAIL or ERROR verdict fails the run.
 test: rtl
-	$(PYTHON) -m pytest -q tests
+	@mkdir -p build
 	@status=0; \
+	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    $(SIGNOFF) run $$config || status=$$?; \
 	done; \
 	$(PYTHON) -m tsuru.cpu_record build/signoff/tsuru build/signoff/core || status=1; \
+	wait $$tests || status=1; \
+	echo "Unit tests (python3 -m pytest -q tests):"; cat build/pytest.log; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 

@@ -44,7 +44,8 @@ Bphoto15 sense15 gnd i=(time < 55.025u ? 0.6006n : 0)
 altermod darea tt=0
 altermod dperim tt=0
 save v(shs) v(shr) v(outr) v(outs) v(xcolumn.col) v(vrst) v(sense0) v(sense1) v(sense2) v(sense3) v(sense4) v(sense5) v(sense6) v(sense7) v(sense8) v(sense9) v(sense10) v(sense11) v(sense12) v(sense13) v(sense14) v(sense15) v(avdd_s) i(vavdd) v(vddl_s) i(vvddl) v(avdd) v(xcolumn.vwell)
-tran 2n 55.6u
+* 10 ns step ceiling, taken after a comparison with 2 ns at every corner
+tran 10n 55.6u
 wrdata frame.txt v(shs) v(shr) v(outr) v(outs) v(xcolumn.col) v(vrst) v(sense0) v(sense1) v(sense2) v(sense3) v(sense4) v(sense5) v(sense6) v(sense7) v(sense8) v(sense9) v(sense10) v(sense11) v(sense12) v(sense13) v(sense14) v(sense15)
 wrdata power.txt v(avdd_s) i(vavdd) v(vddl_s) i(vvddl)
 wrdata well.txt v(avdd) v(xcolumn.vwell)

@@ -30,7 +30,8 @@ Bphoto0 sense0 gnd i=(time > 12.325e-6 && time - 2.325e-6 - 5e-6 * floor((time -
 
 .control
 save v(shs) v(shr) v(outr) v(outs) v(sel0) v(sense0) v(sense1)
-tran 2n 57.35u
+* 10 ns step ceiling, taken after a comparison with 2 ns at every corner
+tran 10n 57.35u
 wrdata ramp.txt v(shs) v(shr) v(outr) v(outs) v(sel0) v(sense0) v(sense1)
 shell env PYTHONPATH=$ROOT python3 -m tsuru.cpu_probe
 .endc

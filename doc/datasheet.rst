@@ -664,6 +664,27 @@ offset sigma (mV), power-up     0.804     0.808     0.784     0.793
 offset sigma (mV), settled      0.798     0.794     0.780     0.788
 ==============================  ========  ========  ========  ========
 
+The ramp and column benches keep their power-up starts and raise only their
+step ceilings from 2 ns to 10 ns. The 2 ns figures below are those of the
+clean-clone CI run of commit 23c1821, and the 10 ns figures one ``signoff
+sim signoff/tsuru.toml ramp column`` at the four corners on the same
+commit with the two tran lines changed. Every judged figure moves by far
+less than a tenth of its margin, and the two benches took 20 to 25 % less
+CPU.
+
+==============================  ========  ========  ========  ========
+Figure                          tt        ss_hot    ss_cold   ff_cold
+==============================  ========  ========  ========  ========
+nonlinearity (% FS), 2 ns       0.00285   0.00231   0.00348   0.00309
+nonlinearity (% FS), 10 ns      0.00286   0.00243   0.00348   0.00310
+frame error (% FS), 2 ns        0.2214    0.2891    0.1950    0.1765
+frame error (% FS), 10 ns       0.2215    0.2891    0.1950    0.1765
+power (uW), 2 ns                313.34    274.88    278.33    359.66
+power (uW), 10 ns               313.34    274.87    278.33    359.65
+5x full scale (mV), 2 ns        1268.1    1275.0    1277.8    1256.2
+5x full scale (mV), 10 ns       1268.1    1275.0    1277.8    1256.2
+==============================  ========  ========  ========  ========
+
 The rejection bench's 10 ns step ceiling was compared with 2 ns in the same
 way on its new deck, and the judged figure moved by at most 0.047 dB
 (doc/rejection_tolerance.log). A reltol of 1e-3 was tried on both benches
