@@ -135,7 +135,7 @@ full-scale swing (mV)           1200        1228      1232      1231      1225
 five times full scale (mV)      1200        1268      1275      1278      1256
 power (uW)                      400 at tt   313       275       278       360
 power-up (us)                   printed     1.79      1.90      1.85      1.67
-nonlinearity (% FS)             1.0         0.0029    0.0023    0.0035    0.0031
+nonlinearity (% FS)             1.0         0.0029    0.0024    0.0035    0.0031
 signal settling (us)            1.0         0.571     0.676     0.480     0.498
 reset settling (us)             1.0         0.620     0.626     0.613     0.605
 gain, no mismatch               0.98-1.01   0.9999    1.0002    0.9998    0.9999
@@ -615,30 +615,38 @@ tsuru.cpu_record`` adds them up per bench, prints each bench's CPU and wall
 time and sets the CPU time against the budgets below, which the CI log
 prints. A budget covers every corner, sample and planted fault.
 
-The run below is ``bash .ci/run`` in a clean clone of commit d54e0ac with an
-empty HOME, which ended SIGNOFF PASS for both configurations in 27 minutes
-(1,622 s) on 8 cores, with 10,333 s of user and system time for the whole
-run, the unit tests (91 s) included.
+The run below is ``bash .ci/run`` in a clean clone of commit 251ab70 with an
+empty HOME, which ended SIGNOFF PASS for both configurations in 26 minutes
+(1,566 s) on 8 cores, with 10,246 s of user and system time for the whole
+run. The unit tests (121 s) ran beside the sign-off. Wall time per bench is
+the sum over its runs, each of which shared the machine with the others.
 
-==============================  ========  ========  =======================
-Bench                           Budget    CPU (s)   Runs
-==============================  ========  ========  =======================
-rejection (psrr)                3600      1846      4, two ngspice each
-gain and offset                 2800      3849      80
-model                           1200      999       4
-column                          1200      963       4
-ramp, settle, stress            2000      2041      4, 4 and 5
-noise, loops, supply, vboot     200       68        20
-faults, core, flow, sequencer   1000      314       16
-all benches                     12000     10080
-==============================  ========  ========  =======================
+==============================  ========  ========  ========  =======================
+Bench                           Budget    CPU (s)   Wall (s)  Runs
+==============================  ========  ========  ========  =======================
+rejection (psrr)                3600      1790      1455      4, two ngspice each
+gain and offset                 2800      4127      4811      80
+model                           1200      933       911       4, two ngspice each
+column                          1200      824       926       4
+ramp, settle, stress            2000      1944      2346      4, 4 and 5
+noise, loops, supply, vboot     200       66        112       20
+faults, core, flow, sequencer   1000      299       284       16
+all benches                     12000     9983
+==============================  ========  ========  ========  =======================
 
-The gain bench outgrows its share by 1,049 s and ramp, settle and stress
-theirs by 41 s, while rejection uses half of its share, so the whole stays
-within the 12,000 s that 30 minutes on 8 cores allows. Each gain sample
-took 44 to 60 s of CPU with every core busy. Its settled start saved less
-than planned, because the run needs a leading dark row to fill both
-sampling capacitors (doc/design_failures.rst section 8).
+The gain bench outgrows its share by 1,327 s, while rejection uses half of
+its share, so the whole stays within the 12,000 s that 30 minutes on 8
+cores allows. Each gain sample took 47 to 57 s of CPU and 50 to 85 s of wall
+time with every core busy. Its settled start saved less than planned, because the run needs a
+leading dark row to fill both sampling capacitors (doc/design_failures.rst
+section 8).
+
+Three clean-clone runs were made while the benches took this form. On
+commit d54e0ac CI took 27 minutes (10,080 s of bench CPU). On commit
+23c1821, which only added the wall time to the record, it took 31 minutes
+(10,508 s), with the ramp and column runs longest and the unit tests still
+run first. Commit 251ab70 raised the ramp and column step ceilings and ran
+the unit tests beside the sign-off, and took the 26 minutes above.
 
 6.1 Settled starts and step ceilings
 ------------------------------------
@@ -668,7 +676,8 @@ The ramp and column benches keep their power-up starts and raise only their
 step ceilings from 2 ns to 10 ns. The 2 ns figures below are those of the
 clean-clone CI run of commit 23c1821, and the 10 ns figures one ``signoff
 sim signoff/tsuru.toml ramp column`` at the four corners on the same
-commit with the two tran lines changed. Every judged figure moves by far
+commit with the two tran lines changed, which gave the same figures as the
+CI run of commit 251ab70. Every judged figure moves by far
 less than a tenth of its margin, and the two benches took 20 to 25 % less
 CPU.
 

@@ -319,7 +319,7 @@ extracted netlists, and its drawn core was measured. The findings below,
 and N2 of the review of the next phase, were closed as listed. Unless a
 result says otherwise it comes from the drawn core's extraction
 (capacitance only, its routing included) with the sample-and-hold as its
-schematic, in the clean-clone CI run that section 6 of the datasheet names.
+schematic, in the clean-clone CI run that section 6 of the datasheet names (commit 251ab70).
 
 .. list-table::
    :header-rows: 1
@@ -360,16 +360,16 @@ schematic, in the clean-clone CI run that section 6 of the datasheet names.
      - CI took 53 to 65 minutes on 8 cores against its 30-minute aim
      - rejection in one settled run a corner, its AVDD-alone and row-supply-alone cases in ``make psrr-diagnostics``; gain samples from a settled operating point with a 10 ns step ceiling; nothing that gates removed
      - CPU and wall time of every bench in the CI log
-     - 27 minutes on 8 cores (1,622 s) for both configurations in a clean clone of d54e0ac, down from 53 to 65; gain samples settled and with a 10 ns ceiling moved no judged figure by a tenth of its margin over 20 samples at each corner (datasheet section 6.1); the gain bench is over its CPU share by 1,049 s and written down there
+     - 26 minutes on 8 cores (1,566 s) for both configurations in a clean clone of 251ab70, down from 53 to 65 (earlier attempts on d54e0ac and 23c1821 took 27 and 31 minutes, datasheet section 6); gain samples settled and with a 10 ns ceiling, and ramp and column with a 10 ns ceiling, moved no judged figure by a tenth of its margin (datasheet section 6.1); the gain bench is over its CPU share by 1,327 s and written down there
    * - W6
      - moderate
      - the CI record printed ngspice's elapsed analysis time as CPU
      - every deck ends by printing its own ngspice process's user, system and wall time (tsuru/cpu_probe.py), every command bench its own with its children's CPU, and tsuru/cpu_record.py prints CPU and wall time per bench and sets the CPU against the plan's budgets
      - CI log; unit tests of the record
-     - 10,080 s of CPU over all benches against the 12,000 s budget, each bench beside its share (datasheet section 6)
+     - 9,983 s of CPU over all benches against the 12,000 s budget, each bench's CPU and wall time beside its share (datasheet section 6)
    * - N2
      - serious
      - three levels at eight fit points each would make each rejection run 2.6 times longer
      - the levels share one run and one held term, so a corner is one settled run of 16 rows
      - psrr bench CPU in the CI log
-     - 1,846 s of CPU for the four corners against 3,600 s, the longest run 475 s
+     - 1,790 s of CPU for the four corners against 3,600 s, the longest run 386 s of wall time

@@ -27,14 +27,15 @@ OUTS.
 ## Results
 
 The table below lists the worst corner of the whole `signoff run` of both
-configurations that `.ci/run` made in a clean clone of commit d54e0ac, with
+configurations that `.ci/run` made in a clean clone of commit 251ab70, with
 the drawn core (sixteen pixels, column foot and bias) simulated as one
 extraction, capacitance only with its routing, and the sample-and-hold as
 its schematic, at tt, ss_hot, ss_cold and ff_cold. Gain and offset come
 from 20 mismatch samples at each corner, and the model row from the
 real-number model against the same transistor run. Both configurations
-ended SIGNOFF PASS, with all four planted faults caught, in 27 minutes on
-8 cores (1,622 s, 10,333 s of user and system time).
+ended SIGNOFF PASS, with all four planted faults caught. The last
+clean-clone run took 26 minutes on 8 cores (commit 251ab70, 1,566 s, 10,246
+s of user and system time), within the 30 minutes that CI aims at.
 `doc/datasheet.rst` has each corner, the CPU time of each bench against its
 budget, the schematic and the model.
 
