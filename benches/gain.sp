@@ -9,7 +9,7 @@ Tsuru column gain: three rows at spread levels
 
 * With the kit's mismatch models the settled operating point failed at
 * rshunt 1e12, and its transient fallback cost 40 s a sample. At 1e11 it
-* converges in about a second. The 10 pA this leaks from a sense node at
+* converges in about a second. The 14 pA this leaks from a sense node at
 * 1.4 V moves it 0.16 mV/us, which the swing, taken from the sense node at
 * both samples, carries too.
 .options rshunt=1e11

@@ -449,7 +449,7 @@ of gmin beside every junction, and the point is found in about a second
 (``signoff sim signoff/tsuru.toml gain``, tt, extracted core). With the
 kit's mismatch models the same point failed again in every sample and cost
 40 s each, so the gain bench sets rshunt to 100 GOhm, where it converges.
-Its 10 pA from a sense node at 1.4 V moves that node by 0.16 mV/us, and the
+Its 14 pA from a sense node at 1.4 V moves that node by 0.16 mV/us, and the
 swing, read from the sense node at both samples, carries it too.
 
 8.2 Inner pixel node at the operating point
