@@ -293,8 +293,9 @@ sixteen pixels beside the column foot and the bias.
 The shortest bench of each block (vboot for the bias, loop_col for the
 pixel and foot, loop_buf for the buffer, stress for the level shifter and
 switch) was run once outside CI at the crossings that the operating ranges
-allow, by make crossings from benches/crossings.toml, with the extracted
-pixel, foot and bias. doc/crossings.log holds that run, failures included.
+allow, by make crossings from benches/crossings.toml on commit 43b5460,
+with the pixel, foot and bias extracted apart. doc/crossings.log holds that
+run, failures included. It has not been rerun on the core's extraction.
 
 =============  =======  ========  ======  =========  ===============  ==========  ==========  ======
 Crossing       Process  AVDD (V)  T (C)   Passives   Stress held (V)  Peak (V)    Column PM   Buf PM
@@ -324,8 +325,9 @@ cds_sequencer (rtl/cds_sequencer.sv) holds a tick counter and a row
 counter, and every output comes straight from a flip-flop. While rst_n is
 low it selects row 0 and holds SHS, SHR, RST and hold low, and the first
 clock edge after rst_n rises starts row 0 with a full signal phase. Its
-checks are listed below, from ``signoff sim signoff/tsuru.toml sequencer
-flow``.
+checks are listed below, from the CI run of section 6. The check counts
+come from one ``signoff sim signoff/tsuru.toml sequencer`` on commit
+23c1821, with the same RTL and benches.
 
 ==============================  ==========  ==========  ==============================================
 Figure                          Limit       Result      Run
