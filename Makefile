@@ -180,7 +180,7 @@ layout:
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1
 	@if grep -q "Error parsing" build/layout/magic.log; then \
 	    grep -B2 "Error parsing" build/layout/magic.log; exit 1; fi
-	@for cell in pixel col_amp bias core; do \
+	@for cell in pixel pixel_array col_amp bias core; do \
 	    test -s $(GDS)/$$cell.gds || { echo "layout: no $(GDS)/$$cell.gds"; exit 1; }; \
 	done
 
@@ -188,6 +188,8 @@ rules: layout
 	$(PYTHON) -m tsuru.rules $(GDS)/core.gds
 
 png: layout
+	$(PYTHON) layout/plot.py $(GDS)/pixel.gds --out doc/pixel.png --width 600 --height 600
+	$(PYTHON) layout/plot.py $(GDS)/pixel_array.gds --out doc/pixel_array.png --width 500 --height 900
 	$(PYTHON) layout/plot.py $(GDS)/core.gds --out doc/core.png
 
 # The drawn core is built before the unit tests and every configuration,

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# plot.py: writes doc/core.png, a picture of the drawn core
+# plot.py: pictures of the drawn cells for the datasheet
 # ------------------------------------------------------------------------------
 
 import argparse

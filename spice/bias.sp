@@ -2,7 +2,7 @@
 * bias.sp: bias mirror, bootstrap reference and well filter
 * ------------------------------------------------------------------------------
 
-.subckt bias ibias vbp vbpc vbn vbnc vboot vwell avdd gnd
+.subckt bias ibias vbp vbpc vbn vbnc vboot vab vwell avdd gnd
 
 * reference, 5 uA from IBIAS
 XMref  ibias ibias gnd  gnd  sg13_hv_nmos w=5u   l=2u ng=1 as=2p    ad=2p    ps=10.8u pd=10.8u ; contract density, 1 uA per square
@@ -34,6 +34,12 @@ XMbn   nboot nboot gnd   gnd   sg13_hv_nmos w=0.6u l=4u ng=1 as=0.24p ad=0.24p p
 XMbns  nboot vbp   avdd  avdd  sg13_hv_pmos w=2u l=2u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u ; 1 uA
 XMbf   gnd   nboot vboot vboot sg13_hv_pmos w=12u l=2u ng=1 as=4.8p ad=4.8p ps=24.8u pd=24.8u ; well on source, no body effect
 XMbfs  vboot vbp   avdd  avdd  sg13_hv_pmos w=4u l=2u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u ; 2 uA, recharges both batteries
+
+* anti-blooming reference, about 33 nA
+* The diode is a replica of the pixel's reset device, ten units of its size,
+* so vab holds a reset gate just at the edge of conduction.
+XMabs  vab   vbp   avdd  avdd  sg13_hv_pmos w=0.5u l=16u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u ; long, from vbp
+XMabr  vab   vab   gnd   gnd   sg13_hv_nmos w=3u l=0.6u ng=1 as=1.2p ad=1.2p ps=6.8u pd=6.8u ; 10 units of w=0.3u l=0.6u
 
 * vboot reservoir
 * Each switch shares its 150 fF battery with vboot at turn-off. Without a

@@ -2,19 +2,15 @@
 * col_amp.sp: column foot of the pixel amplifier
 * ------------------------------------------------------------------------------
 
-.subckt col_amp ctail cdrain col fb vwell vbp vbpc vbn vbnc avdd gnd
+.subckt col_amp ctail cdrain mirror col vbp vbpc vbn vbnc avdd gnd
 
 * tail, 12 uA
 XMtail  tail  vbp  avdd  avdd sg13_hv_pmos w=24.5u l=2u   ng=1 as=9.8p  ad=9.8p  ps=49.8u pd=49.8u ; 6 units, 2% more for its low VSD
 XMtailc ctail vbpc tail  avdd sg13_hv_pmos w=24.5u l=0.5u ng=1 as=9.8p  ad=9.8p  ps=49.8u pd=49.8u ; short and wide, low VSD
 
-* feedback half, a copy of the pixel
-* The gate is its own port so the feedback can be taken at the far end of the
-* column line, and the well shares the pixels' filtered vwell.
-XMfbsel fbshared gnd ctail    vwell sg13_hv_pmos w=6u l=0.5u ng=1 as=2.4p  ad=1.5p  ps=12.8u pd=6.5u ; same as the pixel select, always on
-XMfb    mirror   fb  fbshared vwell sg13_hv_pmos w=3u l=0.5u ng=1 as=0.75p ad=1.2p  ps=3.5u  pd=6.8u ; same as the pixel input
-
 * mirror, diode on the feedback side
+* The feedback half is a copy of the pixel at the column's foot, in the core,
+* and its drain is the mirror port.
 XMmd    mirror mirror gnd gnd sg13_hv_nmos w=6u l=2u ng=1 as=2.4p ad=2.4p ps=12.8u pd=12.8u ; unit density, bus near 0.8 V
 XMmo    cdrain mirror gnd gnd sg13_hv_nmos w=6u l=2u ng=1 as=2.4p ad=2.4p ps=12.8u pd=12.8u ; matches the diode
 

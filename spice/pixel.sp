@@ -22,9 +22,15 @@ XMrst sense  rst   vrst   gnd   sg13_hv_nmos w=0.3u l=0.6u ng=1 as=0.12p ad=0.12
 
 * sense capacitor
 * The reset gate is driven from the analog supply, so at each RST fall its
-* channel charge carries the supply ripple onto the floating node. 60 fF
-* over the 30 fF photodiode cuts that share by three, at the cost of a third
-* of the conversion gain.
-XCsense sense  gnd   cap_cmim w=6.32u l=6.32u ; 60 fF, over the pixel's transistors
+* channel charge carries the supply ripple onto the floating node, and the
+* sense capacitor divides that charge down. The upper band beside the
+* photodiode holds 8.54 x 3.8 um, short of the 60 fF (a 6.32 um square)
+* aimed at.
+XCsense sense  gnd   cap_cmim w=8.54u l=3.8u ; 49 fF of plate, 53 fF with its edge
+
+* photodiode
+* N+ to substrate, uncovered but for its contact: 28.4 um2 of the 100 um2
+* pitch, a fill factor of 28 %.
+XDpd    gnd    sense dantenna w=6.28u l=4.52u
 
 .ends pixel

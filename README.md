@@ -105,7 +105,7 @@ to twenty full scales into `doc/model_ramp.log`.
 | Folder | Contents |
 |---|---|
 | `spice/` | one block a file, hand-written SPICE subcircuits |
-| `layout/` | the Magic script of the drawn core and its helpers |
+| `layout/` | the Magic scripts of the pixel, the foot, the bias, the pixel array and the core, their shared primitives and the plot script |
 | `rtl/` | the CDS sequencer |
 | `flow/` | the OpenROAD flow settings and constraints of the sequencer |
 | `model/` | the real-number SystemVerilog model of the column |
