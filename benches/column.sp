@@ -20,10 +20,10 @@ Tsuru column: supply ramp, then one 16-row frame
 * the swing reaches 1.2 V whatever the corner's sense capacitance.
 
 Bphoto0  sense0  gnd i=(time < 17.525u ? 6.8037n : 0)
-Bphoto1  sense1  gnd i=(time < 20.025u ? 0.2590n : 0)
+Bphoto1  sense1  gnd i=(time < 20.025u ? 53.4n : 0)
 Bphoto2  sense2  gnd i=(time < 22.525u ? 8n : 0) * 0.5 * (1 + tanh((v(sense2) - 0.14) / 0.01))
 Bphoto3  sense3  gnd i=(time < 25.025u ? 0.5736n : 0)
-Bphoto4  sense4  gnd i=(time < 27.525u ? 24.500n : 0)
+Bphoto4  sense4  gnd i=(time < 27.525u ? 13.35n : 0)
 Bphoto5  sense5  gnd i=(time < 30.025u ? 0.9097n : 0)
 Bphoto6  sense6  gnd i=(time < 32.525u ? 1.9264n : 0)
 Bphoto7  sense7  gnd i=(time < 35.025u ? 1.1350n : 0)
@@ -45,7 +45,7 @@ altermod darea tt=0
 altermod dperim tt=0
 save v(shs) v(shr) v(outr) v(outs) v(xcolumn.col) v(vrst) v(sense0) v(sense1) v(sense2) v(sense3) v(sense4) v(sense5) v(sense6) v(sense7) v(sense8) v(sense9) v(sense10) v(sense11) v(sense12) v(sense13) v(sense14) v(sense15) v(avdd_s) i(vavdd) v(vddl_s) i(vvddl) v(avdd) v(xcolumn.vwell)
 * 10 ns step ceiling, taken after a comparison with 2 ns at every corner
-tran 10n 55.6u
+tran 10n 67.6u
 wrdata frame.txt v(shs) v(shr) v(outr) v(outs) v(xcolumn.col) v(vrst) v(sense0) v(sense1) v(sense2) v(sense3) v(sense4) v(sense5) v(sense6) v(sense7) v(sense8) v(sense9) v(sense10) v(sense11) v(sense12) v(sense13) v(sense14) v(sense15)
 wrdata power.txt v(avdd_s) i(vavdd) v(vddl_s) i(vvddl)
 wrdata well.txt v(avdd) v(xcolumn.vwell)

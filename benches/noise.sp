@@ -36,7 +36,7 @@ Csel    sel     0      0.5p
 Xcolumn sense0 vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst
 +       0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 +       sel avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd
-+       vrst ibias shs shr outs outr vddl avdd 0 column
++       vrst ibias vab shs shr outs outr vddl avdd 0 column
 
 * next stage
 Xnexts  outs    0      cap_cmim w=18.26u l=18.26u

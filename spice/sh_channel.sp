@@ -2,7 +2,7 @@
 * sh_channel.sp: one sample-and-hold channel
 * ------------------------------------------------------------------------------
 
-.subckt sh_channel col phase out vboot vbp vbn vddl avdd gnd
+.subckt sh_channel col phase out clk vboot vbp vbn vddl avdd gnd
 
 Xshift  phase clk clkb rail vddl avdd gnd       level_shifter
 Xswitch col cs clk clkb vboot rail gnd          boot_switch

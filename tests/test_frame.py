@@ -146,10 +146,10 @@ def test_overexposed_row_left_out_of_the_error():
     time, shs, shr, outr, outs, senses, _ = rows_run(gain=1.0, offset=0.0)
     results = frame.row_results(time, shs, shr, outr, outs, senses, START)
     results[1]["error"] = 0.3
-    judged = frame.judged_rows(results, overexposed=1)
+    judged = frame.judged_rows(results, overexposed=[1])
     assert [r["row"] for r in judged] == [0, 2, 3]
     assert frame.frame_error_pct(judged) < 0.1
-    judged = frame.judged_rows(results, overexposed=2)
+    judged = frame.judged_rows(results, overexposed=[2])
     assert frame.frame_error_pct(judged) == pytest.approx(25.0)
 
 
@@ -163,11 +163,80 @@ def test_frame_short_of_full_scale_fails():
     # leaving out the largest row must not hide a short frame
     top = swings.index(largest)
     with pytest.raises(MeasureError):
-        frame.judged_rows(results, overexposed=top, min_span=largest - 0.01)
+        frame.judged_rows(results, overexposed=[top], min_span=largest - 0.01)
 
 
 def test_overexposed_row_out_of_range_fails():
     time, shs, shr, outr, outs, senses, _ = rows_run()
     results = frame.row_results(time, shs, shr, outr, outs, senses, START)
     with pytest.raises(MeasureError):
-        frame.judged_rows(results, overexposed=ROWS)
+        frame.judged_rows(results, overexposed=[ROWS])
+
+
+# -----------------------------------------------------------------------------
+# Overexposure
+# -----------------------------------------------------------------------------
+
+def errors(*values):
+    return [{"row": k, "error": v} for k, v in enumerate(values)]
+
+
+def test_neighbour_error_worst_in_either_order():
+    results = errors(0.001, 0.5, -0.006, 0.002, 0.4, 0.012, 0.0)
+    assert frame.neighbour_error_pct(results, [1, 4]) == pytest.approx(1.0)
+    results = errors(0.001, 0.5, 0.012, 0.002, 0.4, -0.006, 0.0)
+    assert frame.neighbour_error_pct(results, [1, 4]) == pytest.approx(1.0)
+    # an overexposed row is never its neighbour's judge
+    assert frame.neighbour_error_pct(errors(0.0, 0.5, 0.4, 0.003), [1, 2]) == pytest.approx(0.25)
+    with pytest.raises(MeasureError):
+        frame.neighbour_error_pct(errors(0.5, 0.4), [0, 1])
+
+
+def test_next_frame_error_needs_every_overexposed_row():
+    next_results = errors(0.0, -0.024, 0.0, 0.0, 0.006)
+    assert frame.next_frame_error_pct(next_results, [1, 4]) == pytest.approx(2.0)
+    assert frame.next_frame_error_pct(next_results, [4, 1]) == pytest.approx(2.0)
+    with pytest.raises(MeasureError):
+        frame.next_frame_error_pct(next_results[:3], [1, 4])
+    with pytest.raises(MeasureError):
+        frame.next_frame_error_pct(next_results, [])
+
+
+def test_lowest_level_after_start():
+    time = np.linspace(0, 10e-6, 1001)
+    first = np.where(time < 2e-6, -0.5, 0.3)
+    second = 0.2 - 0.01 * time * 1e6
+    assert frame.lowest_level(time, [first, second], 3e-6) == pytest.approx(0.1)
+    assert frame.lowest_level(time, [first, second], 0.0) == pytest.approx(-0.5)
+    with pytest.raises(MeasureError):
+        frame.lowest_level(time, [first], 12e-6)
+
+
+def test_main_reads_overexposed_and_next_frame(tmp_path, capsys):
+    rows = 16
+    time, shs, shr, outr, outs, senses, _ = rows_run(gain=0.99, offset=0.0, rows=rows + 2)
+    next_start = START + rows * 2.5e-6
+    pixels = senses[:rows]
+    for k in range(2):
+        pixels[k] = np.where(time < next_start, senses[k], senses[rows + k])
+    col = np.minimum(1.4, time * 1e6)
+    vrst = np.full_like(time, 1.4)
+    write_table(tmp_path / "frame.txt", time, shs, shr, outr, outs, col, vrst, *pixels)
+    write_table(tmp_path / "power.txt", time, np.full_like(time, 3.3), np.full_like(time, -100e-6),
+                np.full_like(time, 1.2), np.zeros_like(time))
+    write_table(tmp_path / "well.txt", time, np.full_like(time, 3.3), np.full_like(time, 3.29))
+    status = frame.main([str(tmp_path), "--start", str(START), "--init", "3e-6",
+                         "--overexposed", "1", "--next-rows", "2"])
+    out = capsys.readouterr().out
+    assert status == 0, out
+    printed = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    swing = [1.35 - 0.05 - (1.35 - 0.25 * (k + 1)) for k in range(rows + 2)]
+    assert float(printed["neighbour_err_pct"]) == pytest.approx(
+        100 * 0.01 * max(swing[0], swing[2]) / 1.2, rel=0.02)
+    assert float(printed["next_frame_err_pct"]) == pytest.approx(100 * 0.01 * swing[rows + 1] / 1.2, rel=0.02)
+    assert float(printed["overexposed_cds_mv"]) == pytest.approx(1e3 * 0.99 * swing[1], rel=1e-3)
+    assert float(printed["sense_floor_mv"]) < 1e3 * (1.35 - 0.25 * rows)
+
+    # a next frame that the run does not reach fails
+    assert frame.main([str(tmp_path), "--start", str(START), "--init", "3e-6",
+                       "--overexposed", "1", "--next-rows", "3"]) == 1

@@ -106,21 +106,48 @@ def frame_error_pct(results, full_scale=FULL_SCALE):
     return 100.0 * max(abs(r["error"]) for r in results) / full_scale
 
 
-def judged_rows(results, overexposed=None, min_span=0.0):
-    """Rows held to the frame error, without the one exposed past full scale.
+def judged_rows(results, overexposed=(), min_span=0.0):
+    """Rows held to the frame error, without those exposed past full scale.
 
     The largest judged swing must reach min_span, so a frame whose lights
     fall short of full scale fails.
     """
-    if overexposed is not None and not 0 <= overexposed < len(results):
-        raise MeasureError(f"no row {overexposed} to leave out")
-    judged = [r for r in results if r["row"] != overexposed]
+    for row in overexposed:
+        if not 0 <= row < len(results):
+            raise MeasureError(f"no row {row} to leave out")
+    judged = [r for r in results if r["row"] not in overexposed]
     if not judged:
         raise MeasureError("no rows")
     largest = max(r["swing"] for r in judged)
     if largest < min_span:
         raise MeasureError(f"largest swing {largest:.3f} V, under {min_span} V")
     return judged
+
+
+def neighbour_error_pct(results, overexposed, full_scale=FULL_SCALE):
+    """Largest |error| of the rows next to an overexposed row, in % FS."""
+    rows = len(results)
+    neighbours = sorted({k + step for k in overexposed for step in (-1, 1)
+                         if 0 <= k + step < rows and k + step not in overexposed})
+    if not neighbours:
+        raise MeasureError("no neighbour of an overexposed row")
+    return 100.0 * max(abs(results[k]["error"]) for k in neighbours) / full_scale
+
+
+def next_frame_error_pct(next_results, overexposed, full_scale=FULL_SCALE):
+    """Largest |error| of the overexposed pixels read in the next frame, in % FS."""
+    missing = [k for k in overexposed if k >= len(next_results)]
+    if not overexposed or missing:
+        raise MeasureError(f"next frame does not read rows {missing or 'any'}")
+    return 100.0 * max(abs(next_results[k]["error"]) for k in overexposed) / full_scale
+
+
+def lowest_level(time, waves, start):
+    """Lowest value (V) of any wave from `start` to the end of the run."""
+    if not time[0] <= start < time[-1]:
+        raise MeasureError("start outside the run")
+    window = time >= start
+    return float(min(np.min(wave[window]) for wave in waves))
 
 
 def mean_power(time, supplies, start, stop):
@@ -165,7 +192,10 @@ def main(argv=None):
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--start", type=float, required=True, help="sequencer reset release (s)")
     parser.add_argument("--init", type=float, required=True, help="reset lines released (s)")
-    parser.add_argument("--overexposed", type=int, help="row exposed past full scale, not judged")
+    parser.add_argument("--overexposed", type=int, nargs="+", default=[],
+                        help="rows exposed past full scale, not judged")
+    parser.add_argument("--next-rows", type=int, default=0,
+                        help="rows of the next frame read after the judged one")
     parser.add_argument("--min-span", type=float, default=0.0, help="least largest swing (V)")
     args = parser.parse_args(argv)
     folder = Path(args.folder)
@@ -174,11 +204,19 @@ def main(argv=None):
         shs, shr, outr, outs, col, vrst = waves[:6]
         senses = waves[6:]
         powerup = settle_time(time, col, vrst, 0.01, args.init)
-        results = row_results(time, shs, shr, outr, outs, senses, args.start)
+        reads = row_results(time, shs, shr, outr, outs, senses + senses[:args.next_rows], args.start)
+        results, next_results = reads[:ROWS], reads[ROWS:]
+        for r in next_results:
+            r["row"] -= ROWS
         judged = judged_rows(results, args.overexposed, args.min_span)
+        if args.overexposed:
+            neighbours = neighbour_error_pct(results, args.overexposed)
+            floor = lowest_level(time, senses, args.start)
+        if args.next_rows:
+            next_frame = next_frame_error_pct(next_results, args.overexposed)
         levels = reset_levels(time, [senses[r["row"]] for r in judged], judged)
         p_time, p_waves = read_table(folder / "power.txt", 4)
-        frame_stop = results[-1]["reset_at"] + 0.4e-6
+        frame_stop = reads[-1]["reset_at"] + 0.4e-6
         power = mean_power(p_time, [(p_waves[0], p_waves[1]), (p_waves[2], p_waves[3])],
                            args.start, frame_stop)
         w_time, (avdd, vwell) = read_table(folder / "well.txt", 2)
@@ -186,18 +224,23 @@ def main(argv=None):
     except (MeasureError, OSError, ValueError) as error:
         print(f"frame: {error}", file=sys.stderr)
         return 1
-    for r in results:
-        note = "  past full scale, not judged" if r["row"] == args.overexposed else ""
-        print(f"* row {r['row']:2d}: swing {r['swing'] * 1e3:8.2f} mV  cds {r['cds'] * 1e3:8.2f} mV"
-              f"  error {r['error'] * 1e3:7.2f} mV{note}")
+    for frame_name, rows in (("", results), ("next frame, ", next_results)):
+        for r in rows:
+            note = "  past full scale, not judged" if r["row"] in args.overexposed and not frame_name else ""
+            print(f"* {frame_name}row {r['row']:2d}: swing {r['swing'] * 1e3:8.2f} mV"
+                  f"  cds {r['cds'] * 1e3:8.2f} mV  error {r['error'] * 1e3:7.2f} mV{note}")
     print(f"* power-up: column within 10 mV of VRST {powerup * 1e6:.2f} us after the ramp starts")
     print_figure("powerup_us", powerup * 1e6)
     print_figure("well_gap_mv", gap * 1e3)
     print_figure("reset_dark_bright_mv", 1e3 * dark_bright_step(judged, levels))
     print_figure("frame_err_pct", frame_error_pct(judged))
     print_figure("largest_swing_mv", 1e3 * max(r["swing"] for r in judged))
-    if args.overexposed is not None:
-        print_figure("overexposed_cds_mv", 1e3 * results[args.overexposed]["cds"])
+    if args.overexposed:
+        print_figure("overexposed_cds_mv", 1e3 * min(results[k]["cds"] for k in args.overexposed))
+        print_figure("sense_floor_mv", 1e3 * floor)
+        print_figure("neighbour_err_pct", neighbours)
+    if args.next_rows:
+        print_figure("next_frame_err_pct", next_frame)
     print_figure("power_uw", power * 1e6)
     return 0
 

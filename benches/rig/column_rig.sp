@@ -73,10 +73,10 @@ Vinitl  initl   gnd    pwl(0 1 {tinit} 1 {tinit+1n} 0)
 Vinits  initsel gnd    pwl(0 1 {tstart} 1 {tstart+1n} 0)
 Vinita  initall gnd    pwl(0 0 1n {settled} {tramp} {settled} {tramp+1n} 0)
 
-.subckt row_line logic line supply hold keep
+.subckt row_line logic line supply low hold keep
 Alevel  [logic] [level] to_level
 .model to_level dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=2n t_fall=2n
-Bdrive  drive 0 v=max(max(v(level), v(hold)), v(keep))*v(supply)
+Bdrive  drive 0 v=max(max(v(level), v(hold)), v(keep))*(v(supply) - v(low)) + v(low)
 Rline   drive line 2k
 Cline   line 0 0.5p
 .ends row_line
@@ -96,37 +96,37 @@ Cline   line 0 0.5p
 .ends row_select
 
 Xrowsel0  dsel0  sel0  vrow initsel row_select
-Xrowrst0  drst0  rst0  vrow initl keep0  row_line
+Xrowrst0  drst0  rst0  vrow vab initl keep0  row_line
 Xrowsel1  dsel1  sel1  vrow initall row_select
-Xrowrst1  drst1  rst1  vrow initl keep1  row_line
+Xrowrst1  drst1  rst1  vrow vab initl keep1  row_line
 Xrowsel2  dsel2  sel2  vrow initall row_select
-Xrowrst2  drst2  rst2  vrow initl keep2  row_line
+Xrowrst2  drst2  rst2  vrow vab initl keep2  row_line
 Xrowsel3  dsel3  sel3  vrow initall row_select
-Xrowrst3  drst3  rst3  vrow initl keep3  row_line
+Xrowrst3  drst3  rst3  vrow vab initl keep3  row_line
 Xrowsel4  dsel4  sel4  vrow initall row_select
-Xrowrst4  drst4  rst4  vrow initl keep4  row_line
+Xrowrst4  drst4  rst4  vrow vab initl keep4  row_line
 Xrowsel5  dsel5  sel5  vrow initall row_select
-Xrowrst5  drst5  rst5  vrow initl keep5  row_line
+Xrowrst5  drst5  rst5  vrow vab initl keep5  row_line
 Xrowsel6  dsel6  sel6  vrow initall row_select
-Xrowrst6  drst6  rst6  vrow initl keep6  row_line
+Xrowrst6  drst6  rst6  vrow vab initl keep6  row_line
 Xrowsel7  dsel7  sel7  vrow initall row_select
-Xrowrst7  drst7  rst7  vrow initl keep7  row_line
+Xrowrst7  drst7  rst7  vrow vab initl keep7  row_line
 Xrowsel8  dsel8  sel8  vrow initall row_select
-Xrowrst8  drst8  rst8  vrow initl keep8  row_line
+Xrowrst8  drst8  rst8  vrow vab initl keep8  row_line
 Xrowsel9  dsel9  sel9  vrow initall row_select
-Xrowrst9  drst9  rst9  vrow initl keep9  row_line
+Xrowrst9  drst9  rst9  vrow vab initl keep9  row_line
 Xrowsel10 dsel10 sel10 vrow initall row_select
-Xrowrst10 drst10 rst10 vrow initl keep10 row_line
+Xrowrst10 drst10 rst10 vrow vab initl keep10 row_line
 Xrowsel11 dsel11 sel11 vrow initall row_select
-Xrowrst11 drst11 rst11 vrow initl keep11 row_line
+Xrowrst11 drst11 rst11 vrow vab initl keep11 row_line
 Xrowsel12 dsel12 sel12 vrow initall row_select
-Xrowrst12 drst12 rst12 vrow initl keep12 row_line
+Xrowrst12 drst12 rst12 vrow vab initl keep12 row_line
 Xrowsel13 dsel13 sel13 vrow initall row_select
-Xrowrst13 drst13 rst13 vrow initl keep13 row_line
+Xrowrst13 drst13 rst13 vrow vab initl keep13 row_line
 Xrowsel14 dsel14 sel14 vrow initall row_select
-Xrowrst14 drst14 rst14 vrow initl keep14 row_line
+Xrowrst14 drst14 rst14 vrow vab initl keep14 row_line
 Xrowsel15 dsel15 sel15 vrow initall row_select
-Xrowrst15 drst15 rst15 vrow initl keep15 row_line
+Xrowrst15 drst15 rst15 vrow vab initl keep15 row_line
 
 * keepK rests at 0 V unless the including deck drives it, so a deck can give
 * each pixel its own last reset before its read.
@@ -176,7 +176,7 @@ Xdiode15 gnd sense15 dantenna w=5.6u l=5.6u
 Xcolumn sense0 sense1 sense2 sense3 sense4 sense5 sense6 sense7 sense8 sense9 sense10 sense11 sense12 sense13 sense14 sense15
 + rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7 rst8 rst9 rst10 rst11 rst12 rst13 rst14 rst15
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+ vrst ibias shs shr outs outr vddl avdd gnd column
++ vrst ibias vab shs shr outs outr vddl avdd gnd column
 
 Xloads  outs gnd cap_cmim w=18.26u l=18.26u
 Xloadr  outr gnd cap_cmim w=18.26u l=18.26u

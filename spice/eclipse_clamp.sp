@@ -1,0 +1,39 @@
+* ------------------------------------------------------------------------------
+* eclipse_clamp.sp: reset-level floor against eclipse
+* ------------------------------------------------------------------------------
+
+.subckt eclipse_clamp col clk vrst vbp vbn avdd gnd
+
+* floor reference, a replica of the clamp referred to VRST
+* The clamp carries the 20 uA sink at ten times the replica's current
+* density, so the reset sample of a pixel that discharges before it stays
+* about 0.1 V under VRST over corners.
+XMfs    floor  vbp    avdd   avdd sg13_hv_pmos w=4u   l=2u   as=1.6p  ad=1.6p  ps=8.8u pd=8.8u ; 2 uA, the vbp unit
+XMfd    floor  floor  vrst   gnd  sg13_hv_nmos w=2u   l=1u   as=0.8p  ad=0.8p  ps=4.8u pd=4.8u ; a quarter of the clamp
+
+* enable, the reset channel's phase held about 80 ns past its sample
+* The clamp takes about 7 uA from the follower while it is on, so it must not
+* let go while the reset sample is taken. It lets go within the hold, so the
+* loop has recovered before the next row is selected.
+XMkp    clkn   clk    avdd   avdd sg13_hv_pmos w=0.5u l=0.5u as=0.2p  ad=0.2p  ps=1.8u pd=1.8u ; minimum-size inverter
+XMkn    clkn   clk    gnd    gnd  sg13_hv_nmos w=0.3u l=0.6u as=0.12p ad=0.12p ps=1.4u pd=1.4u ; minimum-size inverter
+XMdp    delay  clkn   avdd   avdd sg13_hv_pmos w=1u   l=0.5u as=0.4p  ad=0.4p  ps=2.8u pd=2.8u ; charges the delay node at once
+XMds    delay  clkn   limit  gnd  sg13_hv_nmos w=0.3u l=0.6u as=0.12p ad=0.12p ps=1.4u pd=1.4u ; discharge while the phase is low
+XMdl    limit  vbn    gnd    gnd  sg13_hv_nmos w=1u   l=2u   as=0.4p  ad=0.4p  ps=2.8u pd=2.8u ; about 1 uA
+XCd     delay  gnd    cap_cmim w=5.8u l=5.8u                                                      ; 50 fF, about 80 ns to mid-rail
+XMep    enb    delay  avdd   avdd sg13_hv_pmos w=0.5u l=0.5u as=0.2p  ad=0.2p  ps=1.8u pd=1.8u ; minimum-size inverter
+XMen    enb    delay  gnd    gnd  sg13_hv_nmos w=0.3u l=0.6u as=0.12p ad=0.12p ps=1.4u pd=1.4u ; minimum-size inverter
+XMfp    en     enb    avdd   avdd sg13_hv_pmos w=0.5u l=0.5u as=0.2p  ad=0.2p  ps=1.8u pd=1.8u ; minimum-size inverter
+XMfn    en     enb    gnd    gnd  sg13_hv_nmos w=0.3u l=0.6u as=0.12p ad=0.12p ps=1.4u pd=1.4u ; minimum-size inverter
+
+* clamp gate
+XMtn    floor  en     gate   gnd  sg13_hv_nmos w=0.3u l=0.6u as=0.12p ad=0.12p ps=1.4u pd=1.4u ; pass, with XMtp
+XMtp    floor  enb    gate   avdd sg13_hv_pmos w=0.5u l=0.5u as=0.2p  ad=0.2p  ps=1.8u pd=1.8u ; passes the floor near 2.4 V
+XMoff   gate   enb    gnd    gnd  sg13_hv_nmos w=0.3u l=0.6u as=0.12p ad=0.12p ps=1.4u pd=1.4u ; holds the clamp off through the signal phase
+
+* clamp
+* With the floor on its gate it passes about 7 uA of the sink's current
+* while the column sits at VRST, which the loop takes from the follower.
+XMclamp avdd   gate   col    gnd  sg13_hv_nmos w=8u   l=1u   as=3.2p  ad=3.2p  ps=16.8u pd=16.8u ; 20 uA about 0.1 V under VRST
+
+.ends eclipse_clamp
