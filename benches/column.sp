@@ -10,31 +10,39 @@ Tsuru column: supply ramp, then one 16-row frame
 * ------------------------------------------------------------------------------
 * Photocurrents
 * ------------------------------------------------------------------------------
-* Row k reaches its planned swing by its signal sample, taken on the 88 fF
-* that the diode, the sense capacitor and the gate give at mid-range, and its
-* light is cut at the end of the row. Row 4 is exposed at five times full
-* scale, so its sense node saturates near -0.37 V on its diode well before
-* the read. Rows alternate dark and bright for the reset-level check.
+* Row k reaches its planned swing by its signal sample, taken on the 74 fF
+* that the photodiode, the sense capacitor, the gate and the wiring give at
+* mid-range in the extracted core (measured from the slope of the lit rows
+* at tt), and its light is cut at the end of the row. Rows alternate dark
+* and bright for the reset-level check.
 
-* Row 2 reads at full scale. Its light fades out near 0.13 V on its node, so
+* Rows 1 and 4 are lit at twenty and five times the full-scale
+* photocurrent, 1.2 V on 74 fF over the 39.55 us exposure of a frame
+* (2.25 nA), until the end of their row. Both saturate long before the
+* read, where their reset devices hold them above forward bias, and the
+* twenty-fold one also drops 0.27 V between RST falling and SHR opening,
+* which the anti-eclipse clamp catches. The frame reads on into the next
+* frame's first five rows, where both pixels are dark.
+
+* Row 2 reads at full scale. Its light fades out near 0.14 V on its node, so
 * the swing reaches 1.2 V whatever the corner's sense capacitance.
 
-Bphoto0  sense0  gnd i=(time < 17.525u ? 6.8037n : 0)
-Bphoto1  sense1  gnd i=(time < 20.025u ? 53.4n : 0)
-Bphoto2  sense2  gnd i=(time < 22.525u ? 8n : 0) * 0.5 * (1 + tanh((v(sense2) - 0.14) / 0.01))
-Bphoto3  sense3  gnd i=(time < 25.025u ? 0.5736n : 0)
-Bphoto4  sense4  gnd i=(time < 27.525u ? 13.35n : 0)
-Bphoto5  sense5  gnd i=(time < 30.025u ? 0.9097n : 0)
-Bphoto6  sense6  gnd i=(time < 32.525u ? 1.9264n : 0)
-Bphoto7  sense7  gnd i=(time < 35.025u ? 1.1350n : 0)
-Bphoto8  sense8  gnd i=(time < 37.525u ? 1.3934n : 0)
-Bphoto9  sense9  gnd i=(time < 40.025u ? 1.1862n : 0)
-Bphoto10 sense10 gnd i=(time < 42.525u ? 1.9072n : 0)
-Bphoto11 sense11 gnd i=(time < 45.025u ? 0.1883n : 0)
-Bphoto12 sense12 gnd i=(time < 47.525u ? 1.8571n : 0)
-Bphoto13 sense13 gnd i=(time < 50.025u ? 0.3342n : 0)
-Bphoto14 sense14 gnd i=(time < 52.525u ? 1.2652n : 0)
-Bphoto15 sense15 gnd i=(time < 55.025u ? 0.6006n : 0)
+Bphoto0  sense0  gnd i=(time < 17.525u ? 5.7445n : 0)
+Bphoto1  sense1  gnd i=(time < 20.025u ? 45.08n : 0)
+Bphoto2  sense2  gnd i=(time < 22.525u ? 6.75n : 0) * 0.5 * (1 + tanh((v(sense2) - 0.14) / 0.01))
+Bphoto3  sense3  gnd i=(time < 25.025u ? 0.4843n : 0)
+Bphoto4  sense4  gnd i=(time < 27.525u ? 11.27n : 0)
+Bphoto5  sense5  gnd i=(time < 30.025u ? 0.7681n : 0)
+Bphoto6  sense6  gnd i=(time < 32.525u ? 1.6265n : 0)
+Bphoto7  sense7  gnd i=(time < 35.025u ? 0.9583n : 0)
+Bphoto8  sense8  gnd i=(time < 37.525u ? 1.1765n : 0)
+Bphoto9  sense9  gnd i=(time < 40.025u ? 1.0015n : 0)
+Bphoto10 sense10 gnd i=(time < 42.525u ? 1.6103n : 0)
+Bphoto11 sense11 gnd i=(time < 45.025u ? 0.1590n : 0)
+Bphoto12 sense12 gnd i=(time < 47.525u ? 1.5680n : 0)
+Bphoto13 sense13 gnd i=(time < 50.025u ? 0.2822n : 0)
+Bphoto14 sense14 gnd i=(time < 52.525u ? 1.0682n : 0)
+Bphoto15 sense15 gnd i=(time < 55.025u ? 0.5071n : 0)
 
 .control
 * The kit's n+ diode stalls the transient at 3 n kT/q of reverse bias, where

@@ -43,14 +43,15 @@ Vkeep15 keep15 gnd pwl(0 1 {first + 29.7u}  1 {first + 29.7u + 1n}  0)
 * Light
 * ------------------------------------------------------------------------------
 * Each lit pixel takes a 0.25 us flash that ends just before its row starts
-* and takes the node 0.6 or 1.2 V down on 88 fF. Every node thus holds its
+* and takes the node 0.6 or 1.2 V down on the 74 fF of the extracted
+* pixel at mid-range. Every node thus holds its
 * reset level through the exposure, so the ripple held since the reset is
 * the same at every level, and the level's own coupling falls into its
 * sampling term. The current never depends on the node, because any
 * conductance on the floating node would erase the ripple it holds. Dark
 * rows have no light.
 
-.param mid={88f * 0.6 / 0.25u} full={88f * 1.2 / 0.25u}
+.param mid={74.3f * 0.6 / 0.25u} full={74.3f * 1.2 / 0.25u}
 
 Iphoto0  sense0  gnd pwl(0 0 {first - 0.27u}   0 {first - 0.27u + 1n}   {full} {first - 0.02u}   {full} {first - 0.02u + 1n}   0)
 Iphoto2  sense2  gnd pwl(0 0 {first + 4.73u}   0 {first + 4.73u + 1n}   {mid}  {first + 4.98u}   {mid}  {first + 4.98u + 1n}   0)

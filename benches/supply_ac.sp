@@ -13,7 +13,6 @@ Vjoin   fb     col   0
 * stands for the floating node's stored charge
 Vhold   hold   0     0.8
 Rsense0 hold   sense0 1e9
-Xdiode0 0      sense0 dantenna w=5.6u l=5.6u
 
 .include benches/rig/foot_rig.sp
 

@@ -11,7 +11,7 @@ Vrst    vrst  gnd 1.40
 Xcore   vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst
 +       0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 +       avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd
-+       vrst ctail cdrain col col ibias vbp vbpc vbn vbnc vboot vwell avdd gnd core
++       vrst ctail cdrain col col ibias vbp vbpc vbn vbnc vboot vab vwell avdd gnd core
 
 .control
 dc vavdd 3.0 3.6 0.05

@@ -15,7 +15,7 @@
 Xcore    sense0 sense1 sense2 sense3 sense4 sense5 sense6 sense7 sense8 sense9 sense10 sense11 sense12 sense13 sense14 sense15
 +        rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7 rst8 rst9 rst10 rst11 rst12 rst13 rst14 rst15
 +        sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+        vrst ctail cdrain col col ibias vbp vbpc vbn vbnc vboot vwell avdd gnd core
++        vrst ctail cdrain col col ibias vbp vbpc vbn vbnc vboot vab vwell avdd gnd core
 
 * ------------------------------------------------------------------------------
 * Sample-and-hold
@@ -30,9 +30,6 @@ Xreset   col shr outr shr_clk vboot vbp vbn vddl avdd gnd   sh_channel
 
 Xeclipse col shr_clk vrst vbp vbn avdd gnd          eclipse_clamp
 
-* temporary anti-blooming reference until the bias holds it
-XMabs vab vbp avdd avdd sg13_hv_pmos w=0.5u l=16u
-XMabr vab vab gnd gnd sg13_hv_nmos w=0.3u l=0.6u m=10
 
 * ------------------------------------------------------------------------------
 * Wire estimates

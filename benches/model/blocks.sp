@@ -76,14 +76,10 @@ Crst1   rst1    0      0.5p
 * ------------------------------------------------------------------------------
 
 Xcore    sense0 sense1 vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst
-+        0 rst1 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++        vab rst1 vab vab vab vab vab vab vab vab vab vab vab vab vab vab
 +        sel0 sel1 vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow
-+        vrst ctail cdrain col col ibias vbp vbpc vbn vbnc vboot vwell avdd 0 core
++        vrst ctail cdrain col col ibias vbp vbpc vbn vbnc vboot vab vwell avdd 0 core
 Cline    col   0  2p
-
-* n+ photodiodes of about 30 fF
-Xdiode0  0 sense0 dantenna w=5.6u l=5.6u
-Xdiode1  0 sense1 dantenna w=5.6u l=5.6u
 
 * ------------------------------------------------------------------------------
 * Sample-and-hold channel

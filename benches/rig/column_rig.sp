@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* column_rig.sp: supplies, sequencer, row drivers and photodiodes
+* column_rig.sp: supplies, sequencer and row drivers
 * ------------------------------------------------------------------------------
 * The including deck sets settled, tramp, tinit, tstart, tpulse, tpulse_len,
 * ripple, tripple (its start), ripple_phase, row_ripple, the photocurrents
@@ -65,7 +65,9 @@ Xbufr   shr shr_d vdrive gnd sg13g2_buf_2
 * Row drivers
 * ------------------------------------------------------------------------------
 * A clean row supply at the corner's voltage, through 2 kOhm and 0.5 pF of
-* row line. The reset lines are also held high by initl from time zero,
+* row line. A reset line falls to vab, the column's anti-blooming level, not
+* to 0 V, so a pixel lit far past full scale is held by its reset device
+* above the level where its junctions would conduct. The reset lines are also held high by initl from time zero,
 * because the cosimulated outputs are not yet known at the operating point
 * and a floating sense node would start at zero bias.
 
@@ -146,28 +148,6 @@ Rkeep12 keep12 gnd 1meg
 Rkeep13 keep13 gnd 1meg
 Rkeep14 keep14 gnd 1meg
 Rkeep15 keep15 gnd 1meg
-
-* ------------------------------------------------------------------------------
-* Photodiodes
-* ------------------------------------------------------------------------------
-* n+ diode of about 30 fF, cathode on the sense node
-
-Xdiode0  gnd sense0  dantenna w=5.6u l=5.6u
-Xdiode1  gnd sense1  dantenna w=5.6u l=5.6u
-Xdiode2  gnd sense2  dantenna w=5.6u l=5.6u
-Xdiode3  gnd sense3  dantenna w=5.6u l=5.6u
-Xdiode4  gnd sense4  dantenna w=5.6u l=5.6u
-Xdiode5  gnd sense5  dantenna w=5.6u l=5.6u
-Xdiode6  gnd sense6  dantenna w=5.6u l=5.6u
-Xdiode7  gnd sense7  dantenna w=5.6u l=5.6u
-Xdiode8  gnd sense8  dantenna w=5.6u l=5.6u
-Xdiode9  gnd sense9  dantenna w=5.6u l=5.6u
-Xdiode10 gnd sense10 dantenna w=5.6u l=5.6u
-Xdiode11 gnd sense11 dantenna w=5.6u l=5.6u
-Xdiode12 gnd sense12 dantenna w=5.6u l=5.6u
-Xdiode13 gnd sense13 dantenna w=5.6u l=5.6u
-Xdiode14 gnd sense14 dantenna w=5.6u l=5.6u
-Xdiode15 gnd sense15 dantenna w=5.6u l=5.6u
 
 * ------------------------------------------------------------------------------
 * Column and next-stage loads

@@ -10,14 +10,15 @@ Ibias   avdd   ibias 5u
 * Drawn core, pixel 0 selected and 15 idle pixels
 * ------------------------------------------------------------------------------
 
-* The row driver holds a selected line at 0 V and the others at avdd.
+* The row driver holds a selected line at 0 V and the others at avdd, and
+* every reset line at its low level, vab.
 Rsel    0      sel   2k
 Csel    sel    0     0.5p
 
 Xcore   sense0 vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst
-+       0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++       vab vab vab vab vab vab vab vab vab vab vab vab vab vab vab vab
 +       sel avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd
-+       vrst ctail cdrain col fb ibias vbp vbpc vbn vbnc vboot vwell avdd 0 core
++       vrst ctail cdrain col fb ibias vbp vbpc vbn vbnc vboot vab vwell avdd 0 core
 
 * ------------------------------------------------------------------------------
 * Column line and sampling capacitor
