@@ -170,7 +170,7 @@ MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS     := build/layout/gds
 
-.PHONY: layout rules png
+.PHONY: layout rules png halves
 
 # Batch Magic exits 0 after a script error, so the log and the four GDS
 # files are checked here.
@@ -189,8 +189,15 @@ rules: layout
 
 png: layout
 	$(PYTHON) layout/plot.py $(GDS)/pixel.gds --out doc/pixel.png --width 600 --height 600
-	$(PYTHON) layout/plot.py $(GDS)/pixel_array.gds --out doc/pixel_array.png --width 500 --height 900
-	$(PYTHON) layout/plot.py $(GDS)/core.gds --out doc/core.png
+	$(PYTHON) layout/plot.py $(GDS)/pixel_array.gds --out doc/pixel_array.png --width 320 --height 1500
+	$(PYTHON) layout/plot.py $(GDS)/core.gds --out doc/core.png --width 1400 --height 780
+
+# Wiring capacitance of the pixel inputs and the feedback copy, from fresh
+# extractions of the core and the pixel array, for datasheet section 4.2.
+halves: $(GDS)/core.gds
+	$(SIGNOFF) extract signoff/core.toml core pixel_array
+	$(PYTHON) -m tsuru.halves --netlist build/extracted/core.spice sense0 sense7 fb \
+	    --netlist build/extracted/pixel_array.spice sense_7_1
 
 # The drawn core is built before the unit tests and every configuration,
 # and before a bench that simulates its extracted leaves if it is missing.

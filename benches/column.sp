@@ -47,8 +47,9 @@ Bphoto15 sense15 gnd i=(time < 55.025u ? 0.5071n : 0)
 .control
 * The kit's n+ diode stalls the transient at 3 n kT/q of reverse bias, where
 * ngspice moves from its forward to its reverse equation and the 0.7 us
-* transit-time charge jumps. That charge is 0.3 fF at 10 nA, so it is set to
-* zero here.
+* transit-time charge jumps. The drawn dummy pixels' sense nodes sit there
+* until AVDD lifts their reset gates, and a settle run crawled at 0.44 us.
+* That charge is 0.3 fF at 10 nA, so every transient bench sets it to zero.
 altermod darea tt=0
 altermod dperim tt=0
 save v(shs) v(shr) v(outr) v(outs) v(xcolumn.col) v(vrst) v(sense0) v(sense1) v(sense2) v(sense3) v(sense4) v(sense5) v(sense6) v(sense7) v(sense8) v(sense9) v(sense10) v(sense11) v(sense12) v(sense13) v(sense14) v(sense15) v(avdd_s) i(vavdd) v(vddl_s) i(vvddl) v(avdd) v(xcolumn.vwell)

@@ -31,6 +31,9 @@ Bphoto1 sense1 gnd i=(time < 3.75u ? 70n : 0) * min(1, max(v(sense1) - 0.75, 0) 
 Bphoto2 sense2 gnd i=(time < 6.25u ? 70n : 0) * min(1, max(v(sense2) - 0.15, 0) / 0.05)
 
 .control
+* diode transit-time charge off, as in the column bench
+altermod darea tt=0
+altermod dperim tt=0
 save v(shs) v(shr) v(outr) v(outs) v(xcolumn.ctail) v(sense1) v(sense2) v(sense3)
 * The run starts from the column's operating point, not a power-up. The
 * 10 ns step ceiling is this bench's own, taken after a comparison with 2 ns

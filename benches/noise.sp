@@ -58,6 +58,12 @@ Rbattery charge  xcolumn.xsignal.xswitch.top    1G noisy=0
 * the held reset sample, on the same terms
 Rheld   xcolumn.xreset.cs xcolumn.col 1G noisy=0
 
+* The drawn dummy pixels' inner nodes, behind a select that never opens,
+* have no DC path, and without rshunt the point failed gmin and source
+* stepping at tt and 105 C. 1 TOhm from every node is the size of gmin beside
+* every junction, as in the column rig.
+.options rshunt=1e12
+
 * Without a start at the sense level the operating point fails at ss and
 * falls back to a transient one, which leaves the battery unsettled.
 .nodeset v(xcolumn.col)=0.8 v(xcolumn.xsignal.cs)=0.8 v(xcolumn.xreset.cs)=0.8

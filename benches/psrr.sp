@@ -22,22 +22,22 @@ Tsuru supply rejection: 100 kHz ripple against dark, mid and full-scale rows
 * unselected pixel's release holds more of the ripple than the reset of its
 * own read, so the bench errs on the severe side.
 
-Vkeep0  keep0  gnd pwl(0 1 {first - 0.3u}   1 {first - 0.3u + 1n}   0)
-Vkeep1  keep1  gnd pwl(0 1 {first + 2.2u}   1 {first + 2.2u + 1n}   0)
-Vkeep2  keep2  gnd pwl(0 1 {first + 4.7u}   1 {first + 4.7u + 1n}   0)
-Vkeep3  keep3  gnd pwl(0 1 {first + 7.2u}   1 {first + 7.2u + 1n}   0)
-Vkeep4  keep4  gnd pwl(0 1 {first + 7.2u}   1 {first + 7.2u + 1n}   0)
-Vkeep5  keep5  gnd pwl(0 1 {first + 9.7u}   1 {first + 9.7u + 1n}   0)
-Vkeep6  keep6  gnd pwl(0 1 {first + 12.2u}  1 {first + 12.2u + 1n}  0)
-Vkeep7  keep7  gnd pwl(0 1 {first + 14.7u}  1 {first + 14.7u + 1n}  0)
-Vkeep8  keep8  gnd pwl(0 1 {first + 17.2u}  1 {first + 17.2u + 1n}  0)
-Vkeep9  keep9  gnd pwl(0 1 {first + 19.7u}  1 {first + 19.7u + 1n}  0)
-Vkeep10 keep10 gnd pwl(0 1 {first + 19.7u}  1 {first + 19.7u + 1n}  0)
-Vkeep11 keep11 gnd pwl(0 1 {first + 22.2u}  1 {first + 22.2u + 1n}  0)
-Vkeep12 keep12 gnd pwl(0 1 {first + 24.7u}  1 {first + 24.7u + 1n}  0)
-Vkeep13 keep13 gnd pwl(0 1 {first + 24.7u}  1 {first + 24.7u + 1n}  0)
-Vkeep14 keep14 gnd pwl(0 1 {first + 27.2u}  1 {first + 27.2u + 1n}  0)
-Vkeep15 keep15 gnd pwl(0 1 {first + 29.7u}  1 {first + 29.7u + 1n}  0)
+Vkeep0  keep0  gnd pwl(0 1 {first - 0.3u}   1 {first - 0.3u + rst_fall}   0)
+Vkeep1  keep1  gnd pwl(0 1 {first + 2.2u}   1 {first + 2.2u + rst_fall}   0)
+Vkeep2  keep2  gnd pwl(0 1 {first + 4.7u}   1 {first + 4.7u + rst_fall}   0)
+Vkeep3  keep3  gnd pwl(0 1 {first + 7.2u}   1 {first + 7.2u + rst_fall}   0)
+Vkeep4  keep4  gnd pwl(0 1 {first + 7.2u}   1 {first + 7.2u + rst_fall}   0)
+Vkeep5  keep5  gnd pwl(0 1 {first + 9.7u}   1 {first + 9.7u + rst_fall}   0)
+Vkeep6  keep6  gnd pwl(0 1 {first + 12.2u}  1 {first + 12.2u + rst_fall}  0)
+Vkeep7  keep7  gnd pwl(0 1 {first + 14.7u}  1 {first + 14.7u + rst_fall}  0)
+Vkeep8  keep8  gnd pwl(0 1 {first + 17.2u}  1 {first + 17.2u + rst_fall}  0)
+Vkeep9  keep9  gnd pwl(0 1 {first + 19.7u}  1 {first + 19.7u + rst_fall}  0)
+Vkeep10 keep10 gnd pwl(0 1 {first + 19.7u}  1 {first + 19.7u + rst_fall}  0)
+Vkeep11 keep11 gnd pwl(0 1 {first + 22.2u}  1 {first + 22.2u + rst_fall}  0)
+Vkeep12 keep12 gnd pwl(0 1 {first + 24.7u}  1 {first + 24.7u + rst_fall}  0)
+Vkeep13 keep13 gnd pwl(0 1 {first + 24.7u}  1 {first + 24.7u + rst_fall}  0)
+Vkeep14 keep14 gnd pwl(0 1 {first + 27.2u}  1 {first + 27.2u + rst_fall}  0)
+Vkeep15 keep15 gnd pwl(0 1 {first + 29.7u}  1 {first + 29.7u + rst_fall}  0)
 
 * ------------------------------------------------------------------------------
 * Light
@@ -66,6 +66,9 @@ Iphoto14 sense14 gnd pwl(0 0 {first + 34.73u}  0 {first + 34.73u + 1n}  {mid}  {
 Iphoto15 sense15 gnd pwl(0 0 {first + 37.23u}  0 {first + 37.23u + 1n}  {full} {first + 37.48u}  {full} {first + 37.48u + 1n}  0)
 
 .control
+* diode transit-time charge off, as in the column bench
+altermod darea tt=0
+altermod dperim tt=0
 save v(shs) v(shr) v(outr) v(outs)
 + v(sense0) v(sense1) v(sense2) v(sense3) v(sense4) v(sense5) v(sense6) v(sense7)
 + v(sense8) v(sense9) v(sense10) v(sense11) v(sense12) v(sense13) v(sense14) v(sense15)

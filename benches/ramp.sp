@@ -29,6 +29,9 @@ Bphoto0 sense0 gnd i=(time > 12.325e-6 && time - 2.325e-6 - 5e-6 * floor((time -
 +                  * 0.5 * (1 + tanh((v(sense0) - (1.39 - 0.14 * (floor((time - 2.325e-6) / 5e-6) - 1)) - 0.035) / 0.01))
 
 .control
+* diode transit-time charge off, as in the column bench
+altermod darea tt=0
+altermod dperim tt=0
 save v(shs) v(shr) v(outr) v(outs) v(sel0) v(sense0) v(sense1)
 * 10 ns step ceiling, taken after a comparison with 2 ns at every corner
 tran 10n 57.35u

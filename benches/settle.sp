@@ -22,6 +22,9 @@ Tsuru settling: full-scale steps into both phases
 Bphoto1 sense1 gnd i=(time > 12.95u && time < 13.5u) ? 1u * max(v(sense1) - 0.125, 0) : 0
 
 .control
+* diode transit-time charge off, as in the column bench
+altermod darea tt=0
+altermod dperim tt=0
 save v(shs) v(shr) v(xcolumn.xsignal.cs) v(xcolumn.xreset.cs) v(xcolumn.xcore.xfoot_stage2) v(avdd) v(sense1)
 tran 1n 21.8u
 wrdata settle.txt v(shs) v(shr) v(xcolumn.xsignal.cs) v(xcolumn.xreset.cs) v(xcolumn.xcore.xfoot_stage2) v(avdd) v(sense1)

@@ -18,6 +18,9 @@ Bphoto0 sense0 gnd i=((time < 7.6u ? 52n : 0) + (time > 15u && time < 16.5u ? 35
 Bphoto2 sense2 gnd i=(time < 12.6u ? 15n : 0) * min(1, max(v(sense2) - 0.15, 0) / 0.05)
 
 .control
+* diode transit-time charge off, as in the column bench
+altermod darea tt=0
+altermod dperim tt=0
 tran 2n 21.2u
 write stress.raw
 shell env PYTHONPATH=$ROOT python3 -m tsuru.cpu_probe

@@ -256,14 +256,82 @@ The offset sigma over 300 samples is 0.827 mV against 0.797 mV over the
 4.2 Drawn core
 --------------
 
-The drawn core (layout/core.tcl) holds the sixteen pixels, drawn from one
-pixel cell and abutted in a column, with the column foot and the bias beside
-its foot. It is clean in the kit's DRC deck and matches its schematic in
-LVS, and its extraction is the only drawn netlist that the benches of
-signoff/tsuru.toml simulate, so each bench's netlist holds no separate
-pixel, col_amp or bias definition. Its own configuration, signoff/core.toml,
-judges the column loop on the extracted core. The figures below come from
-the ``signoff run signoff/core.toml`` of the clean-clone CI run.
+The drawn core (layout/core.tcl) holds a column of pixels drawn from one
+10 um pixel cell, with the column foot and the bias beside its foot. Its
+extraction is the only drawn netlist that the benches of signoff/tsuru.toml
+simulate, so each bench's netlist holds no separate pixel, col_amp or bias
+definition. Its own configuration, signoff/core.toml, holds the pixel, a 16
+by 3 pixel array, the foot, the bias and the core to DRC and LVS, and judges
+the column loop on the extracted core.
+
+The pixel (layout/pixel.tcl) is a 10 x 10 um cell that tiles by abutment.
+Its photodiode is the kit's dantenna, N+ on the substrate, of 6.28 x 4.52 um
+(28.4 um2) at the lower left of the cell. That is a fill factor of 28.4 %,
+against 30 % for the 7 um pixel of the 0.35 um original. Nothing is drawn
+over the photodiode but its own Metal1 contact at its upper right corner
+(0.07 um2), and every n-well keeps 0.62 um (NW.d1) from the photodiodes of
+the cell and of its neighbours. The input device stands to the right of the
+photodiode, with the two select units above it in the same n-well, and the
+reset device and the sense capacitor fill the upper band of the cell.
+
+The sense capacitor is a cap_cmim of 8.54 x 3.8 um over the upper band,
+49 fF of plate and about 53 fF with its edge. The 60 fF aimed at (a 6.32 um
+square) does not fit, because the capacitor's Metal5 must stay clear of the
+photodiode. That leaves a band 5 um high, of which the 0.6 um enclosure of
+the MIM takes 1.2 um, so the plate is made as wide as the cell allows
+instead. The schematic and the extracted netlists carry the drawn 53 fF.
+
+The row lines cross the cell on Metal3, rst at y 6.2 um and sel at y
+9.28 um, and abutted pixels join them along a row. Five Metal4 buses run
+from the bottom edge to the top edge beside the photodiode, vrst, gnd,
+nwell, ctail and cdrain from left to right at x 6.8 to 9.55 um, with the
+sense node's landing in a lane between vrst and gnd. The capacitor's bottom
+plate is tied to the gnd bus. A p+ strip on gnd, 0.3 um wide and 4.2 um
+long, stands as a guard between the reset device's N+ and the n-well, and
+it is the cell's only substrate tie. The feedback copy (pixel_feedback) is
+the same cell with its cdrain bus stopped 0.3 um below the top edge.
+
+The pixel array (pixel_array, spice/pixel_array.sp) has 16 rows of three
+abutted pixels, so that its middle pixels have neighbours on all four
+sides. Each row shares rst and sel, each column keeps its own ctail and
+cdrain, and vrst, nwell and gnd are strapped below the array on Metal3. It
+measures 30 x 162.35 um with the straps.
+
+The core's column stands at its left and holds, bottom up, a dummy pixel,
+the feedback copy, pixels 0 to 15 and a dummy on top, 19 cells or 190 um.
+The copy is the foot's PMOS half. Its sense node is the fb port, its select
+and reset are on gnd, and its drain bus is the foot's mirror node. Because
+the copy's cdrain bus stops short, pixel 0's drain bus leaves on Metal5 and
+drops on Metal4 to the cdrain track beside the column. Both dummies have
+reset and select on avdd, which holds their sense nodes at VRST with the
+select off, and the foot dummy's drain is on the mirror bus with the copy's.
+The copy and pixels 0 and 15 thus have a pixel cell on each side. The rows
+of the dummies are strapped to avdd and those of the copy to gnd on Metal4
+at the column's left. The foot (col_amp) and the bias stand beside the
+column's foot over a channel with a Metal3 track for each of the 15 nets
+they share with the column, and the column's buses run down through the
+foot dummy to their tracks on Metal4. The core measures 369.3 x 201.95 um.
+The fb port is not joined to col inside the core. spice/column.sp joins
+them, and the loop bench breaks the loop there.
+
+The checks of the drawn cells on commit 6338f62 are listed below. DRC and
+LVS come from ``signoff run signoff/core.toml --only drc,lvs``, and the
+LU.b and wide-line spacing counts from ``python3 -m tsuru.rules`` on each
+cell's GDS.
+
+==============================  ==========  ========================  ==========  ==========
+Cell                            DRC         LVS, matched              LU.b        wide lines
+==============================  ==========  ========================  ==========  ==========
+pixel                           clean       5 devices, 8 ports        0           0
+pixel_array                     clean       240 devices, 89 ports     0           0
+core                            clean       132 devices, 63 ports     0           0
+==============================  ==========  ========================  ==========  ==========
+
+The column loop is judged on the extracted core by signoff/core.toml. The
+table below still holds the figures of the previous core, with its 5 um by
+10 um pixel strips and the feedback half drawn as two devices in the foot,
+from an earlier clean-clone CI run. It has not been rerun on the present
+core.
 
 ==============================  ==========  ========  ========  ========
 Figure                          Limit       tt        ss_hot    ff_cold
@@ -273,17 +341,84 @@ column loop GM (dB)             printed     17.0      18.5      15.7
 operating point (mV)            10          0.14      0.15      0.14
 ==============================  ==========  ========  ========  ========
 
-The pixel is drawn at the 10 um pitch as a strip of 5 um by 10 um that
-carries its length of every bus, with the 60 fF sense capacitor over it,
-and 16 such pixels abut in a column. The photodiode, which the benches
-model, takes the rest of the pitch. Each extracted pixel adds about 6.2 fF
-to ctail and 5.2 fF to cdrain, and its sense node carries 3.5 fF of wiring.
-The sense capacitor's plate covers 2.5 um of the photodiode's half of the
-pitch. The LU.b and wide-line spacing rules are also measured on the core's
-GDS by tsuru/rules.py, with no violation.
+The wiring capacitance of the input halves is listed below in fF, for
+pixels 0 and 7 and the feedback copy of the core and for the middle pixel
+(row 7, column 1) of the pixel array. It comes from the extraction of
+commit 6338f62 by ``make halves``, which runs ``signoff extract
+signoff/core.toml core pixel_array`` and then ``python3 -m tsuru.halves``.
+Each figure is extracted wiring only, the sum of the coupling capacitances
+on the net with gnd included. The devices, the photodiode and the sense
+capacitor come from their models and are not in it. Other row lines are
+the rst and sel nets of other cells, avdd among them because it carries the
+dummies' lines, and the cdrain bus of the core holds pixels 0 to 15 and the
+top dummy.
 
-The drawn core is shown below (``make png``, layout/plot.py), with the
-sixteen pixels beside the column foot and the bias.
+==============================  ==========  ==========  ==========  ==========
+Figure (fF)                     pixel 0     pixel 7     copy        array 7,1
+==============================  ==========  ==========  ==========  ==========
+gate net                        sense0      sense7      fb          sense_7_1
+gate, total                     3.825       3.823       3.848       4.025
+gate to gnd                     1.814       1.617       1.833       1.446
+gate to source                  0.532       0.532       0.532       0.532
+gate to vwell (nwell)           0.476       0.476       0.476       0.488
+gate to vrst                    0.464       0.464       0.464       0.464
+gate to rst                     0.135       0.135       on gnd      0.135
+gate to sel                     0.029       0.029       on gnd      0.029
+gate to ctail                   0.054       0.054       0.054       0.054
+gate to its drain bus           0.090       0.088       0.087       0.088
+gate to other sense nodes       0.174       0.174       0.174       0.396
+gate to other row lines         0.048       0.245       0.202       0.197
+gate to other nets              0.010       0.010       0.026       0.195
+source, total                   3.660       3.659       3.662       3.659
+drain bus                       cdrain      cdrain      mirror      cdrain_1
+drain bus, total                111.785     111.785     38.381      55.977
+input devices on the bus        17          17          2           16
+drain bus per input device      6.576       6.576       19.190      3.499
+ctail bus, total                155.774     155.774     155.774     109.067
+ctail bus per pixel             8.199       8.199       8.199       6.817
+==============================  ==========  ==========  ==========  ==========
+
+The fb net holds only the copy's own sense node, because the core leaves fb
+apart from col. The column line's wiring inside the core is on col
+(40.8 fF) and joins fb at the level above. The copy's gate net is within
+0.03 fF of a pixel's, and its couplings to its source, vwell, vrst, ctail
+and its own drain bus agree with a pixel's to within 0.003 fF. What differs
+is the row lines of the cell below. Pixel 7's gate couples 0.19 fF to sel6,
+the select line of the row below, 0.72 um under the cell's bottom edge.
+Below pixel 0 the copy's select is on gnd, so pixel 0 has that coupling in
+its gnd figure, and below the copy the foot dummy's lines are on avdd, which
+also carries the strap at the column's left (0.05 fF on every pixel).
+
+In the array, the middle pixel's gate couples 0.40 fF to the sense nodes
+around it (0.11 fF to each side, 0.09 fF above and below) against 0.17 fF
+in the core's column. It also couples 0.17 fF to cdrain_0, the drain bus of
+the column to its left, whose Metal4 runs 0.3 um from the cell's left edge
+beside the photodiode. That is about twice its coupling to its own drain
+bus.
+
+The source node carries 3.66 fF in every case. The drain bus figures hold
+different wiring. In the array each column's cdrain runs through its 16
+pixels and no further, so its 3.50 fF per pixel is the bus's own load. In
+the core, cdrain also carries the Metal5 hop from pixel 0, its track and
+the foot's wiring of the Miller node, so about 52 fF of its 111.8 fF lies
+outside the 17 cells on it if each cell adds what an array pixel adds. The
+mirror bus holds the copy and the foot dummy, and most of its 38.4 fF is
+the foot's mirror wiring and its track.
+
+The pixel is shown below as drawn, from the GDS of commit 6338f62
+(``make png``, layout/plot.py at 600 x 600 pixels), with the photodiode at
+the lower left and the sense capacitor over the upper band.
+
+.. image:: pixel.png
+
+The pixel array is shown below from the same GDS (layout/plot.py at 320 x
+1500 pixels), row 0 at the bottom and the straps below it.
+
+.. image:: pixel_array.png
+
+The core is shown below from the same GDS (layout/plot.py at 1400 x 780
+pixels), with the column at the left and the foot and the bias beside its
+foot.
 
 .. image:: core.png
 

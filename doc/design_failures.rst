@@ -479,3 +479,37 @@ reltol 1e-3 cut the gain bench's run by a third with the same figures at tt,
 but two of 20 mismatch samples at ss_cold stopped on a time step too small
 as a reset line rose, and at 5e-4 one of 20 at tt did the same. The bench
 keeps reltol 1e-4 and only raises its step ceiling from 2 ns to 10 ns.
+
+9 Pixel at pitch and overexposure
+=================================
+
+9.1 Photodiode under its own generator's metal
+----------------------------------------------
+
+Magic's dantenna generator covers the whole diode with contacts and
+Metal1, which would shade the photodiode it draws. The photodiode is
+painted as ndiode with a single contact at one corner instead, and Magic
+still extracts it as the kit's dantenna with the drawn width and length.
+
+9.2 Sense node short of 88 fF
+-----------------------------
+
+The 10 um pixel holds its sense capacitor in the band beside the
+photodiode, off the input gate, where 8.54 by 3.8 um fit (about 53 fF, not
+60 fF). The sense node measured 74 fF at mid-range in the extracted core
+(slope of the lit rows of the column bench at tt) against 88 fF before, and
+the psrr bench's flashes, sized on 88 fF, would have taken the node below
+ground. Every light that is not held to a level was sized again on 74 fF.
+
+9.3 Loop held saturated by the eclipse clamp
+--------------------------------------------
+
+The first anti-eclipse clamp was enabled from SHR closing until SHS closed
+on the next row, so that no enable edge fell on a sample. After a pixel at
+twenty times full scale the loop stayed saturated through the hold, with
+stage 2 at ground, and when the next row was selected the column line fell
+to 0 V, under the buffers' range, before the loop recovered. That row, a
+full-scale one, read 11.8 mV low at tt (column bench on the previous core).
+The clamp now lets go about 80 ns after the reset sample, a delay of a
+current-limited discharge, so the loop has recovered before the next row,
+and the same row reads 5.2 mV off.

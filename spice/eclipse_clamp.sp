@@ -5,10 +5,10 @@
 .subckt eclipse_clamp col clk vrst vbp vbn avdd gnd
 
 * floor reference, a replica of the clamp referred to VRST
-* The clamp carries the 20 uA sink at ten times the replica's current
+* The clamp carries the 20 uA sink at five times the replica's current
 * density, so the reset sample of a pixel that discharges before it stays
-* about 0.1 V under VRST over corners.
-XMfs    floor  vbp    avdd   avdd sg13_hv_pmos w=4u   l=2u   as=1.6p  ad=1.6p  ps=8.8u pd=8.8u ; 2 uA, the vbp unit
+* 0.13 to 0.15 V under VRST over corners.
+XMfs    floor  vbp    avdd   avdd sg13_hv_pmos w=2u   l=2u   as=0.8p  ad=0.8p  ps=4.8u pd=4.8u ; 1 uA, half the vbp unit
 XMfd    floor  floor  vrst   gnd  sg13_hv_nmos w=2u   l=1u   as=0.8p  ad=0.8p  ps=4.8u pd=4.8u ; a quarter of the clamp
 
 * enable, the reset channel's phase held about 80 ns past its sample
@@ -32,8 +32,10 @@ XMtp    floor  enb    gate   avdd sg13_hv_pmos w=0.5u l=0.5u as=0.2p  ad=0.2p  p
 XMoff   gate   enb    gnd    gnd  sg13_hv_nmos w=0.3u l=0.6u as=0.12p ad=0.12p ps=1.4u pd=1.4u ; holds the clamp off through the signal phase
 
 * clamp
-* With the floor on its gate it passes about 7 uA of the sink's current
-* while the column sits at VRST, which the loop takes from the follower.
-XMclamp avdd   gate   col    gnd  sg13_hv_nmos w=8u   l=1u   as=3.2p  ad=3.2p  ps=16.8u pd=16.8u ; 20 uA about 0.1 V under VRST
+* With the floor on its gate it passes about 4 uA of the sink's current
+* while the column sits at VRST, which the loop takes from the follower. A
+* higher floor took more, and the loop then lagged a bright pixel's droop
+* after release by a few millivolts more.
+XMclamp avdd   gate   col    gnd  sg13_hv_nmos w=8u   l=1u   as=3.2p  ad=3.2p  ps=16.8u pd=16.8u ; 20 uA 0.13 to 0.15 V under VRST
 
 .ends eclipse_clamp

@@ -114,6 +114,9 @@ Xload   out 0 cap_cmim w=18.26u l=18.26u
 .options method=gear reltol=1e-4
 
 .control
+* diode transit-time charge off, as in the column bench
+altermod darea tt=0
+altermod dperim tt=0
 save v(phase) v(sense0) v(col) v(xsignal.cs) v(out) v(xsignal.clk) v(sense1) v(vrst) v(rst1)
 tran 1n 52.1u
 wrdata blocks.txt v(phase) v(sense0) v(col) v(xsignal.cs) v(out) v(xsignal.clk) v(sense1) v(vrst) v(rst1)

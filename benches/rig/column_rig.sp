@@ -67,17 +67,24 @@ Xbufr   shr shr_d vdrive gnd sg13g2_buf_2
 * A clean row supply at the corner's voltage, through 2 kOhm and 0.5 pF of
 * row line. A reset line falls to vab, the column's anti-blooming level, not
 * to 0 V, so a pixel lit far past full scale is held by its reset device
-* above the level where its junctions would conduct. The reset lines are also held high by initl from time zero,
-* because the cosimulated outputs are not yet known at the operating point
-* and a floating sense node would start at zero bias.
+* above the level where its junctions would conduct. The reset lines are
+* also held high by initl from time zero, because the cosimulated outputs
+* are not yet known at the operating point and a floating sense node would
+* start at zero bias.
 
-Vinitl  initl   gnd    pwl(0 1 {tinit} 1 {tinit+1n} 0)
+* A reset line falls in 60 ns, the fastest fall that the sensor's row
+* drivers may give. Over a slow fall the reset device's channel charge
+* drains back to VRST, so less of it, and of the row supply's ripple on the
+* gate's high level, is left on the floating sense node.
+.param rst_fall=60n
+
+Vinitl  initl   gnd    pwl(0 1 {tinit} 1 {tinit+rst_fall} 0)
 Vinits  initsel gnd    pwl(0 1 {tstart} 1 {tstart+1n} 0)
 Vinita  initall gnd    pwl(0 0 1n {settled} {tramp} {settled} {tramp+1n} 0)
 
 .subckt row_line logic line supply low hold keep
 Alevel  [logic] [level] to_level
-.model to_level dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=2n t_fall=2n
+.model to_level dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=2n t_fall={rst_fall}
 Bdrive  drive 0 v=max(max(v(level), v(hold)), v(keep))*(v(supply) - v(low)) + v(low)
 Rline   drive line 2k
 Cline   line 0 0.5p
