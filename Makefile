@@ -74,7 +74,8 @@ sequencer:
 	$(SIGNOFF) sim $(CONFIG) sequencer --corner $(CORNER)
 
 # The model alone at its tt parameters, over exposures from dark to twenty
-# full scales, written to doc/model_ramp.log as the fold-back record.
+# full scales, written to doc/model_ramp.log as the record of the output past
+# full scale, which fails if that output folds back under it.
 model-ramp: rtl
 	$(PYTHON) -m tsuru.model --ramp doc/model_ramp.log build/model_ramp
 

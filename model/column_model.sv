@@ -6,51 +6,56 @@
 
 // Parameter defaults are the block-run fit at tt
 module column_model #(
-    parameter real STEP_NS       = 2.0,
+    parameter real STEP_NS         = 2.0,
 
     // Pixel
-    parameter real VRST          = 1.40,
-    parameter real RESET_DROP    = 0.0085621,
-    parameter real RESET_TAU_NS  = 5.0,
-    parameter real SENSE_CAP     = 88e-15,
+    parameter real VRST            = 1.40,
+    parameter real RESET_DROP      = 0.0085621,
+    parameter real RESET_TAU_NS    = 5.0,
+    parameter real SENSE_CAP       = 88e-15,
 
-    // Level of a sense node whose photodiode is forward-biased by light far
-    // past full scale, about -0.42 V at five times full scale in the
-    // column bench (four corners, extracted pixel, foot and bias)
-    parameter real SENSE_CLAMP   = -0.42,
+    // Reset device with its line low at vab, BLOOM_CURRENT exp(-v / BLOOM_SLOPE)
+    // from VRST into a sense node at v
+    parameter real BLOOM_CURRENT   = 5.076585e-09,
+    parameter real BLOOM_SLOPE     = 0.02700331,
 
     // Column foot, col = FOOT_0 + FOOT_1 v + FOOT_2 v^2 of the selected sense node
-    parameter real FOOT_0        = -1.126105e-05,
-    parameter real FOOT_1        = 0.9998519,
-    parameter real FOOT_2        = 4.188996e-05,
-    parameter real FOOT_TAU_NS   = 34.60819,
-    parameter real FOOT_RISE     = 5.216765,
-    parameter real FOOT_FALL     = 6.015457,
-    parameter real COL_OPEN      = 1.9,
-    parameter real COL_FLOOR     = -1.435745e-05,
+    parameter real FOOT_0          = -1.126105e-05,
+    parameter real FOOT_1          = 0.9998519,
+    parameter real FOOT_2          = 4.188996e-05,
+    parameter real FOOT_TAU_NS     = 34.60819,
+    parameter real FOOT_RISE       = 5.216765,
+    parameter real FOOT_FALL       = 6.015457,
+    parameter real COL_OPEN        = 1.9,
+    parameter real COL_FLOOR       = -1.435745e-05,
+
+    // Anti-eclipse clamp, enabled with the reset channel's switch and held
+    // ECLIPSE_HOLD_NS after it opens
+    parameter real ECLIPSE_FLOOR   = 1.318005,
+    parameter real ECLIPSE_HOLD_NS = 81.92269,
 
     // Switch and sampling capacitor
-    parameter real APERTURE_NS   = 1.935222,
-    parameter real SWITCH_TAU_NS = 6.225728,
-    parameter real SHARE         = 1.0 / 3.0,
-    parameter real PEDESTAL_0    = -0.001840142,
-    parameter real PEDESTAL_1    = 5.900845e-05,
-    parameter real PEDESTAL_2    = -6.010873e-05,
+    parameter real APERTURE_NS     = 1.935222,
+    parameter real SWITCH_TAU_NS   = 6.225728,
+    parameter real SHARE           = 1.0 / 3.0,
+    parameter real PEDESTAL_0      = -0.001840142,
+    parameter real PEDESTAL_1      = 5.900845e-05,
+    parameter real PEDESTAL_2      = -6.010873e-05,
 
     // Held-sample error per volt of upward step beyond the knee, which the
     // buffer is still settling from when the switch opens
-    parameter real HOLD_MEMORY   = 3.669154e-05,
-    parameter real MEMORY_KNEE   = 0.985,
-    parameter real FEEDTHROUGH   = -1.195298e-05,
-    parameter real DROOP_0       = -2.523186e-07,
-    parameter real DROOP_1       = -1.635584e-07,
+    parameter real HOLD_MEMORY     = 3.669154e-05,
+    parameter real MEMORY_KNEE     = 0.985,
+    parameter real FEEDTHROUGH     = -1.195298e-05,
+    parameter real DROOP_0         = -2.523186e-07,
+    parameter real DROOP_1         = -1.635584e-07,
 
     // Buffer, out = BUFFER_0 + BUFFER_1 v + BUFFER_2 v^2 of the held sample
-    parameter real BUFFER_0      = -1.36441e-05,
-    parameter real BUFFER_1      = 0.9999854,
-    parameter real BUFFER_2      = 6.574743e-06,
-    parameter real BUFFER_TAU_NS = 30.87727,
-    parameter real BUFFER_SLEW   = 2.239215
+    parameter real BUFFER_0        = -1.36441e-05,
+    parameter real BUFFER_1        = 0.9999854,
+    parameter real BUFFER_2        = 6.574743e-06,
+    parameter real BUFFER_TAU_NS   = 30.87727,
+    parameter real BUFFER_SLEW     = 2.239215
 ) (
     input  logic [15:0] sel_line,
     input  logic [15:0] rst_line,
@@ -67,6 +72,12 @@ module column_model #(
     localparam real STEP_US = STEP_NS / 1000.0;
     localparam real STEP_S  = STEP_NS * 1e-9;
 
+    // The reset device's current is left out above BLOOM_LEVEL, where it is
+    // under exp(-25) of BLOOM_CURRENT, because the exponential of every
+    // pixel at every step costs a fifth of the model's run time.
+    localparam real BLOOM_LEVEL = 25.0 * BLOOM_SLOPE;
+    localparam real BLOOM_STEP  = BLOOM_CURRENT * STEP_S / SENSE_CAP;
+
     real  held [2];
     real  start [2];
     real  out [2];
@@ -81,6 +92,13 @@ module column_model #(
     logic shr_switch;
     always @(shs) shs_switch <= #(APERTURE_NS) shs;
     always @(shr) shr_switch <= #(APERTURE_NS) shr;
+
+    // The clamp's enable rises with the reset channel's switch drive and
+    // falls ECLIPSE_HOLD_NS after it.
+    logic eclipse_held;
+    logic eclipse;
+    always @(shr_switch) eclipse_held <= #(ECLIPSE_HOLD_NS) shr_switch;
+    assign eclipse = shr_switch === 1'b1 || eclipse_held === 1'b1;
 
     function automatic real toward(real value, real target, real tau_ns, real rise, real fall);
         real step;
@@ -133,13 +151,14 @@ module column_model #(
 
     always begin
         real  input_level;
+        real  target;
         logic selected;
 
         #(STEP_NS);
 
         // Pixels
-        // A node lit far past full scale stops where its photodiode
-        // conducts the photocurrent.
+        // A node lit far past full scale stops where its reset device
+        // carries the photocurrent.
         for (int k = 0; k < 16; k++) begin
             if (rst_line[k])
                 sense[k] = sense[k] + (VRST - sense[k]) * (1.0 - $exp(-STEP_NS / RESET_TAU_NS));
@@ -147,15 +166,16 @@ module column_model #(
                 if (reset_last[k])
                     sense[k] = sense[k] - RESET_DROP;
                 sense[k] = sense[k] - light[k] * STEP_S / SENSE_CAP;
-                if (sense[k] < SENSE_CLAMP)
-                    sense[k] = SENSE_CLAMP;
+                if (sense[k] < BLOOM_LEVEL)
+                    sense[k] = sense[k] + BLOOM_STEP * $exp(-sense[k] / BLOOM_SLOPE);
             end
             reset_last[k] = rst_line[k];
         end
 
         // Column foot
         // Two selected input devices share the tail, and the lower gate takes
-        // most of it, so the column follows the lower sense node.
+        // most of it, so the column follows the lower sense node. The enabled
+        // clamp holds the column at or above its floor.
         selected    = 1'b0;
         input_level = 0.0;
         for (int k = 0; k < 16; k++) begin
@@ -164,8 +184,11 @@ module column_model #(
                 selected    = 1'b1;
             end
         end
+        target = selected ? foot(input_level) : COL_OPEN;
+        if (eclipse && target < ECLIPSE_FLOOR)
+            target = ECLIPSE_FLOOR;
         col_last = col;
-        col = toward(col, selected ? foot(input_level) : COL_OPEN, FOOT_TAU_NS, FOOT_RISE, FOOT_FALL);
+        col = toward(col, target, FOOT_TAU_NS, FOOT_RISE, FOOT_FALL);
 
         // Sample-and-hold channels
         // Closing shares charge between the held sample and the column line.

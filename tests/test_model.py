@@ -17,11 +17,13 @@ BLOCKS = {
     "pedestal": (-2e-3, 1e-3, 0.0), "feedthrough": 2e-3, "droop": (1e-4, -2e-4),
     "buffer": (1e-4, 0.999, 0.0), "buffer_tau": 30e-9, "buffer_slew": 2.5e6,
     "reset_drop": 8e-3, "floor": 0.05, "memory": 2e-3, "knee": 0.8,
+    "bloom": (2e-8, 0.04), "eclipse_floor": 1.31, "eclipse_hold": 80e-9,
 }
+LIGHTS = (53.4e-9, 13.35e-9, 5.34e-9)
 LEVELS = [1.35, 1.35, 1.15, 0.95, 0.75, 0.55, 0.35, 0.15, 1.35,
           0.75, 1.35, 0.30, 1.35, 0.45, 1.35, 0.10, 1.35, -0.30]
 RESET_LEVEL = 1.38
-RELEASE = 51.6e-6
+RELEASE = 49.1e-6
 
 
 def toward(value, target, tau, rise, fall, dt):
@@ -29,18 +31,25 @@ def toward(value, target, tau, rise, fall, dt):
     return value + min(max(step, -fall * dt), rise * dt)
 
 
-def block_run(path, blocks=BLOCKS, dt=0.2e-9, levels=LEVELS):
+def block_run(path, blocks=BLOCKS, dt=0.2e-9, levels=LEVELS, drift=0.0):
     """A block run of known blocks, written as tsuru.model reads it: the
-    reads of benches/model/blocks.sp, then pixel 1's reset release."""
+    reads of benches/model/blocks.sp, the last one held low through the
+    clamp's pulse, then pixel 1's reset release. The lit pixels stand where
+    their reset devices carry their light, moving by `drift` over the run."""
     time = np.arange(0, RELEASE + 0.5e-6, dt)
-    starts = [6e-6 + 2.5e-6 * k for k in range(len(levels))]
+    starts = [3.5e-6 + 2.5e-6 * k for k in range(len(levels))]
     phase = np.zeros_like(time)
     sense = np.full_like(time, RESET_LEVEL)
     for start, level in zip(starts, levels):
         phase[(time >= start) & (time < start + 1e-6)] = 1.2
         sense[(time >= start) & (time < start + 1.1e-6)] = level
+    sense[(time >= starts[-1]) & (time < starts[-1] + 1.95e-6)] = levels[-1]
     clk = 3.3 / 1.2 * np.interp(time - blocks["aperture"], time, phase, left=0.0)
+    pulse = (time >= starts[-1] + 1.1e-6) & (time < starts[-1] + 1.7e-6)
+    drive = np.where(pulse, 3.3, 0.0)
+    held = (time >= starts[-1] + 1.1e-6) & (time < starts[-1] + 1.7e-6 + blocks["eclipse_hold"])
     foot = np.maximum(np.polyval(blocks["foot"][::-1], sense), blocks["floor"])
+    foot = np.where(held, np.maximum(foot, blocks["eclipse_floor"]), foot)
     col, cs, out = (np.zeros_like(time) for _ in range(3))
     col[0] = cs[0] = foot[0]
     out[0] = np.polyval(blocks["buffer"][::-1], cs[0])
@@ -68,9 +77,14 @@ def block_run(path, blocks=BLOCKS, dt=0.2e-9, levels=LEVELS):
     vrst = np.full_like(time, 1.40)
     rst1 = np.where(time < RELEASE, 3.3, 0.0)
     sense1 = np.where(time < RELEASE, 1.40, 1.40 - blocks["reset_drop"])
+    current, slope = blocks["bloom"]
+    lit = [np.full_like(time, slope * math.log(current / light)) + drift * time / time[-1]
+           for light in LIGHTS]
+    lights = [np.full_like(time, light) for light in LIGHTS]
     keep = slice(None, None, 5)
     write_table(path, time[keep], *(wave[keep] for wave in
-                                    (phase, sense, col, cs, out, clk, sense1, vrst, rst1)))
+                                    (phase, sense, col, cs, out, clk, sense1, vrst, rst1, drive,
+                                     *lit, *lights)))
     return path
 
 
@@ -98,6 +112,36 @@ def test_fit_recovers_the_memory_of_an_upward_step(fitted):
     assert parameters["HOLD_MEMORY"] == pytest.approx(2e-3, rel=0.05)
     assert parameters["MEMORY_KNEE"] == pytest.approx(0.8, abs=0.02)
     assert figures["fit_residual_uv"] < 20
+
+
+def test_fit_recovers_both_clamps(fitted):
+    parameters, figures = fitted
+    assert parameters["BLOOM_CURRENT"] == pytest.approx(2e-8, rel=1e-6)
+    assert parameters["BLOOM_SLOPE"] == pytest.approx(0.04, rel=1e-6)
+    assert figures["bloom_floor_mv"] == pytest.approx(1e3 * 0.04 * math.log(2e-8 / 53.4e-9), abs=1e-6)
+    assert figures["bloom_residual_mv"] < 1e-6
+    assert parameters["ECLIPSE_FLOOR"] == pytest.approx(1.31, abs=3e-4)
+    assert parameters["ECLIPSE_HOLD_NS"] == pytest.approx(80, abs=1.5)
+
+
+def test_unsettled_lit_node_fails(tmp_path):
+    with pytest.raises(MeasureError, match="still moves"):
+        model.fit_blocks(block_run(tmp_path / "blocks.txt", dt=0.5e-9, drift=0.05))
+
+
+def test_clamp_that_holds_past_the_sense_step_fails(tmp_path):
+    blocks = dict(BLOCKS, eclipse_hold=400e-9)
+    with pytest.raises(MeasureError, match="leave"):
+        model.fit_blocks(block_run(tmp_path / "blocks.txt", blocks, dt=0.5e-9))
+
+
+def test_bloom_fit_needs_currents_that_differ():
+    time = np.linspace(0, 50e-6, 101)
+    senses = [np.full_like(time, -0.07)] * 3
+    with pytest.raises(MeasureError, match="e-fold"):
+        model.bloom_fit(time, senses, [np.full_like(time, 53.4e-9)] * 3)
+    with pytest.raises(MeasureError, match="3 wanted"):
+        model.bloom_fit(time, senses[:2], [np.full_like(time, 53.4e-9)] * 2)
 
 
 def test_fit_without_memory_finds_none(tmp_path):
@@ -147,7 +191,7 @@ def test_missing_or_garbled_block_run_fails(tmp_path):
 def test_run_without_reads_fails(tmp_path):
     time = np.arange(0, 10e-6, 1e-9)
     flat = np.zeros_like(time)
-    write_table(tmp_path / "blocks.txt", time, *([flat] * 9))
+    write_table(tmp_path / "blocks.txt", time, *([flat] * 16))
     with pytest.raises(MeasureError):
         model.fit_blocks(tmp_path / "blocks.txt")
 
@@ -236,8 +280,10 @@ def test_gain_error_needs_a_transistor_gain():
 
 
 BENCH_PARAMETERS = {
-    "RESET_DROP": 8e-3, "FOOT_0": 0.0, "FOOT_1": 0.998, "FOOT_2": 0.0,
+    "RESET_DROP": 8e-3, "BLOOM_CURRENT": 1e-12, "BLOOM_SLOPE": 0.04,
+    "FOOT_0": 0.0, "FOOT_1": 0.998, "FOOT_2": 0.0,
     "FOOT_TAU_NS": 40.0, "FOOT_RISE": 6.0, "FOOT_FALL": 6.0, "COL_FLOOR": 0.0,
+    "ECLIPSE_FLOOR": 1.31, "ECLIPSE_HOLD_NS": 80.0,
     "APERTURE_NS": 2.0, "SWITCH_TAU_NS": 6.0,
     "PEDESTAL_0": -2e-3, "PEDESTAL_1": 5e-4, "PEDESTAL_2": 0.0,
     "HOLD_MEMORY": 0.0, "MEMORY_KNEE": 1.0,
@@ -274,12 +320,12 @@ def test_model_memory_moves_the_row_gain_only(tmp_path):
 # Exposure ramp
 # -----------------------------------------------------------------------------
 
-def ramp_table(path, drop=None, garble=None):
+def ramp_table(path, drop=None, garble=None, fold=0.0):
     lines = ["frame row exposure swing cds"]
     for frame in range(17):
         for row in range(16):
             exposure = 0.0 if frame == 0 else 20.0 * ((frame - 1) * 16 + row) / 255
-            cds = min(exposure, 1.3) * 1.2 - max(exposure - 5.0, 0.0) * 0.05
+            cds = min(exposure * 1.2, 1.45) - max(exposure - 5.0, 0.0) * (0.008 + fold)
             line = f"{frame} {row} {exposure:.6f} {cds:.9f} {cds:.9f}"
             if (frame, row) == drop:
                 continue
@@ -300,12 +346,11 @@ def test_fold_back_of_a_known_curve():
     assert model.fold_back(exposure, cds) == pytest.approx(10.0, abs=1e-9)
 
 
-def test_fold_back_needs_a_rise_and_a_fall():
+def test_fold_back_needs_a_rise():
     exposure = np.linspace(0, 20, 21)
+    assert model.fold_back(exposure, np.minimum(exposure, 1.3)) is None
     with pytest.raises(MeasureError, match="never reaches"):
         model.fold_back(exposure, np.minimum(exposure, 1.1))
-    with pytest.raises(MeasureError, match="fall back"):
-        model.fold_back(exposure, np.minimum(exposure, 1.3))
     with pytest.raises(MeasureError):
         model.fold_back(exposure[::-1], np.minimum(exposure, 1.3)[::-1])
 
@@ -317,9 +362,18 @@ def test_ramp_figures_of_a_known_table(tmp_path):
     assert figures["inside_reads"] == 13
     assert figures["gain"] == pytest.approx(1.0, abs=1e-6)
     assert figures["inl_pct_fs"] == pytest.approx(0.0, abs=1e-4)
-    assert figures["peak_v"] == pytest.approx(1.56, abs=1e-6)
-    # 1.56 - 0.05 (e - 5) = 1.2 at e = 12.2
-    assert figures["fold_back_fs"] == pytest.approx(12.2, abs=1e-6)
+    assert figures["full_scale_fs"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["peak_v"] == pytest.approx(1.45, abs=1e-6)
+    # 1.45 - 0.008 (20 - 5) at the top
+    assert figures["lowest_past_v"] == pytest.approx(1.33, abs=1e-6)
+    assert figures["lowest_past_fs"] == pytest.approx(20.0)
+
+
+def test_ramp_that_folds_back_fails(tmp_path):
+    reads = model.read_ramp(ramp_table(tmp_path / "ramp.txt", fold=0.01))
+    # 1.45 - 0.018 (e - 5) = 1.2 at e = 18.89
+    with pytest.raises(MeasureError, match="folds back under 1.2 V at 18.889"):
+        model.ramp_figures(reads)
 
 
 def test_missing_or_garbled_ramp_fails(tmp_path):
@@ -331,10 +385,17 @@ def test_missing_or_garbled_ramp_fails(tmp_path):
         model.read_ramp(ramp_table(tmp_path / "bad.txt", garble=(3, 2)))
 
 
-def test_ramp_log_holds_its_generator_and_fold_back(tmp_path):
+def test_ramp_log_holds_its_generator_and_no_fold_back(tmp_path):
     reads = model.read_ramp(ramp_table(tmp_path / "ramp.txt"))
     model.write_ramp_log(reads, model.ramp_figures(reads), tmp_path / "model_ramp.log")
     lines = (tmp_path / "model_ramp.log").read_text().splitlines()
     assert "make model-ramp" in lines[0] and "tsuru.model" in lines[0]
     assert len(lines) < 300
-    assert any("fold-back exposure      12.200" in line for line in lines)
+    assert any("no fold-back to 20 full scales" in line for line in lines)
+    assert any("lowest after the peak   1.3300 V" in line for line in lines)
+
+
+def test_model_output_stays_at_full_scale_past_it(tmp_path):
+    figures = model.ramp_figures(model.read_ramp(model.run_model(tmp_path, ROOT, "ramp_bench")))
+    assert figures["top_fs"] >= 20
+    assert figures["lowest_past_v"] >= 1.2

@@ -37,7 +37,7 @@ SETTLED = 0.6e-6
 READ = 1.45e-6
 RESET_READ = 0.4e-6
 MIN_READS = 5
-FIRST_READ = 5e-6
+FIRST_READ = 3e-6
 
 # Reads whose held sample rose by more than STEP_UP fit the memory term,
 # and reads below CLIP_LEVEL the column's floor.
@@ -56,6 +56,20 @@ LEAST_SLEW_STEP = 0.5
 SLEW_SHARES = (0.4, 0.7)
 TAU_BAND = (3e-4, 2e-2)
 TRACK_BAND = (1e-3, 3e-2)
+
+# Lit pixels are read over BLOOM_WINDOW, ahead of the last read, whose long
+# clip and clamp pulse kick them by up to 50 mV through their input devices.
+# The means of the window's two halves must agree to BLOOM_DRIFT.
+BLOOM_WINDOW = (35.5e-6, 45.5e-6)
+BLOOM_DRIFT = 1e-3
+MIN_BLOOM_PIXELS = 3
+
+# The clamp's floor is the column over the ECLIPSE_WINDOW before its drive
+# falls, flat to ECLIPSE_FLAT, and the column has left it once it is
+# ECLIPSE_DEPART under.
+ECLIPSE_WINDOW = (150e-9, 10e-9)
+ECLIPSE_FLAT = 2e-3
+ECLIPSE_DEPART = 0.02
 
 
 # -----------------------------------------------------------------------------
@@ -154,9 +168,70 @@ def memory_fit(level, up, error):
     return coefficients[:3], coefficients[3], knee, residual
 
 
+def bloom_fit(time, senses, currents):
+    """Reset device current BLOOM_CURRENT exp(-v / BLOOM_SLOPE) from the
+    levels where lit nodes settle, each carrying its photocurrent. Returns
+    the current at 0 V (A), the slope (V), the levels and the largest
+    residual (V)."""
+    if len(senses) < MIN_BLOOM_PIXELS or len(senses) != len(currents):
+        raise MeasureError(f"{len(senses)} lit pixels, {MIN_BLOOM_PIXELS} wanted, each with its current")
+    start, stop = BLOOM_WINDOW
+    middle = 0.5 * (start + stop)
+    window = (time >= start) & (time <= stop)
+    first, second = window & (time < middle), window & (time >= middle)
+    if np.count_nonzero(first) < 2 or np.count_nonzero(second) < 2:
+        raise MeasureError(f"the run does not span {start * 1e6:.0f} to {stop * 1e6:.0f} us")
+    levels, lights = [], []
+    for sense, current in zip(senses, currents):
+        drift = abs(np.mean(sense[second]) - np.mean(sense[first]))
+        if drift > BLOOM_DRIFT:
+            raise MeasureError(f"a lit node still moves {1e3 * drift:.1f} mV over "
+                               f"{start * 1e6:.0f} to {stop * 1e6:.0f} us")
+        light = float(np.mean(current[window]))
+        if light <= 0:
+            raise MeasureError("a lit pixel carries no photocurrent")
+        levels.append(float(np.mean(sense[window])))
+        lights.append(light)
+    if np.ptp(np.log(lights)) < 1.0:
+        raise MeasureError("the photocurrents span under one e-fold")
+    (offset, slope), residual = polynomial(np.log(lights), levels, 1)
+    if slope >= 0:
+        raise MeasureError("a brighter node settles higher")
+    return math.exp(-offset / slope), -slope, levels, residual
+
+
+def eclipse_fit(time, col, drive, sense, fall):
+    """Floor (V) of the anti-eclipse clamp and the time (s) that it holds
+    the column after its drive falls, from one pulse while the sense node
+    lies under the floor. The fall of the column's own slew `fall` (V/s) to
+    the departure level is taken off the hold."""
+    rises, falls = phase_rises(time, drive), phase_falls(time, drive)
+    rises, falls = rises[rises > FIRST_READ], falls[falls > FIRST_READ]
+    if len(rises) != 1 or len(falls) != 1 or falls[0] <= rises[0]:
+        raise MeasureError(f"{len(rises)} clamp pulses, one wanted")
+    release = float(falls[0])
+    window = (time >= release - ECLIPSE_WINDOW[0]) & (time <= release - ECLIPSE_WINDOW[1])
+    if np.count_nonzero(window) < 3:
+        raise MeasureError("too few points on the clamp's floor")
+    if np.ptp(col[window]) > ECLIPSE_FLAT:
+        raise MeasureError(f"the column moves {1e3 * np.ptp(col[window]):.1f} mV on the clamp's floor")
+    floor = float(np.mean(col[window]))
+    if np.max(sense[window]) > floor - LEAST_CLIP:
+        raise MeasureError("the sense node is not under the clamp's floor")
+    under = np.nonzero((time > release) & (col < floor - ECLIPSE_DEPART))[0]
+    if len(under) == 0:
+        raise MeasureError("the column does not leave the clamp's floor")
+    departure = float(time[under[0]])
+    if value_at(time, sense, departure) > floor - LEAST_CLIP:
+        raise MeasureError("the sense node rises before the column leaves the clamp's floor")
+    return floor, departure - release - ECLIPSE_DEPART / fall
+
+
 def fit_blocks(path):
     """Model parameters and diagnostics from the block run."""
-    time, (phase, sense, col, cs, out, clk, sense1, vrst, rst1) = read_table(path, 9)
+    time, waves = read_table(path, 16)
+    phase, sense, col, cs, out, clk, sense1, vrst, rst1, eclipse = waves[:10]
+    lit, lights = waves[10:13], waves[13:]
     rises, falls = read_instants(time, phase)
 
     # The warm-up read follows the power-up, not a read, and reads below
@@ -250,12 +325,18 @@ def fit_blocks(path):
     reset_drop = value_at(time, vrst, release[0] + RESET_READ) - \
         value_at(time, sense1, release[0] + RESET_READ)
 
+    # anti-blooming and anti-eclipse clamps
+    bloom_current, bloom_slope, bloom_levels, bloom_residual = bloom_fit(time, lit, lights)
+    eclipse_floor, eclipse_hold = eclipse_fit(time, col, eclipse, sense, fall)
+
     parameters = {
         "RESET_DROP": reset_drop,
+        "BLOOM_CURRENT": bloom_current, "BLOOM_SLOPE": bloom_slope,
         "FOOT_0": foot[0], "FOOT_1": foot[1], "FOOT_2": foot[2],
         "FOOT_TAU_NS": foot_tau * 1e9,
         "FOOT_RISE": rise * 1e-6, "FOOT_FALL": fall * 1e-6,
         "COL_FLOOR": floor,
+        "ECLIPSE_FLOOR": eclipse_floor, "ECLIPSE_HOLD_NS": eclipse_hold * 1e9,
         "APERTURE_NS": float(np.mean(aperture)) * 1e9,
         "SWITCH_TAU_NS": switch_tau * 1e9,
         "PEDESTAL_0": pedestal[0], "PEDESTAL_1": pedestal[1], "PEDESTAL_2": pedestal[2],
@@ -279,6 +360,11 @@ def fit_blocks(path):
         "feedthrough_ppm": 1e6 * feedthrough,
         "droop_uv_us": 1e6 * float(np.polyval(droop[::-1], middle)),
         "fit_residual_uv": 1e6 * max(foot_residual, pedestal_residual, buffer_residual),
+        "bloom_floor_mv": 1e3 * min(bloom_levels),
+        "bloom_slope_mv_decade": 1e3 * bloom_slope * math.log(10),
+        "bloom_residual_mv": 1e3 * bloom_residual,
+        "eclipse_floor_mv": 1e3 * eclipse_floor,
+        "eclipse_hold_ns": 1e9 * eclipse_hold,
     }
     return parameters, figures
 
@@ -391,7 +477,7 @@ def read_ramp(path):
 
 def fold_back(exposure, cds, full_scale=FULL_SCALE):
     """Exposure at which the output, having reached full scale, falls back
-    under it, interpolated between reads."""
+    under it, interpolated between reads, or None if it stays at or above."""
     exposure = np.asarray(exposure, dtype=float)
     cds = np.asarray(cds, dtype=float)
     if np.any(np.diff(exposure) <= 0):
@@ -401,24 +487,40 @@ def fold_back(exposure, cds, full_scale=FULL_SCALE):
         raise MeasureError(f"the output never reaches {full_scale} V")
     under = np.nonzero(cds[reached[0]:] < full_scale)[0]
     if len(under) == 0:
-        raise MeasureError("the output does not fall back under full scale")
+        return None
     k = reached[0] + under[0]
     share = (cds[k - 1] - full_scale) / (cds[k - 1] - cds[k])
     return float(exposure[k - 1] + share * (exposure[k] - exposure[k - 1]))
 
 
 def ramp_figures(reads, full_scale=FULL_SCALE):
-    """Fold-back exposure, and gain and nonlinearity of the reads up to one
-    full scale of exposure, against the exposure in volts."""
-    exposure = [e for e, _, _ in reads]
-    cds = [c for _, _, c in reads]
+    """Exposure at which the output reaches full scale, its peak and the
+    lowest output from the peak to the top of the ramp, and gain and
+    nonlinearity of the reads up to one full scale of exposure, against the
+    exposure in volts. An output that folds back under full scale fails."""
+    exposure = np.array([e for e, _, _ in reads], dtype=float)
+    cds = np.array([c for _, _, c in reads], dtype=float)
     inside = [(e * full_scale, c) for e, _, c in reads if e <= 1.0]
     if len(inside) < MIN_READS:
         raise MeasureError(f"{len(inside)} reads inside full scale, {MIN_READS} wanted")
+    folded = fold_back(exposure, cds, full_scale)
+    if folded is not None:
+        raise MeasureError(f"the output folds back under {full_scale} V at {folded:.3f} full scales")
+    k = int(np.nonzero(cds >= full_scale)[0][0])
+    reached = float(exposure[k])
+    if k > 0:
+        share = (full_scale - cds[k - 1]) / (cds[k] - cds[k - 1])
+        reached = float(exposure[k - 1] + share * (exposure[k] - exposure[k - 1]))
+    peak = int(np.argmax(cds))
+    lowest = peak + int(np.argmin(cds[peak:]))
     level = [v for v, _ in inside]
     output = [c for _, c in inside]
-    return {"fold_back_fs": fold_back(exposure, cds, full_scale),
-            "peak_v": float(np.max(cds)),
+    return {"full_scale_fs": reached,
+            "lowest_past_v": float(cds[lowest]),
+            "lowest_past_fs": float(exposure[lowest]),
+            "top_fs": float(exposure[-1]),
+            "peak_v": float(cds[peak]),
+            "peak_fs": float(exposure[peak]),
             "inside_reads": len(inside),
             "gain": line_fit(level, output)[0],
             "inl_pct_fs": nonlinearity_pct(level, output, full_scale)}
@@ -430,14 +532,19 @@ def write_ramp_log(reads, figures, path):
              "# Real-number model alone at its default (tt block-run) parameters, no transistor run.",
              "# Exposure in full scales of 1.2 V over one 16-row frame of 40 us on 88 fF,",
              "# light held through the read. Swing is the sense node's, reset sample minus",
-             "# signal sample, and cds is OUTR - OUTS.",
+             "# signal sample, and cds is OUTR - OUTS. Past full scale the reset device holds",
+             "# the sense node above forward bias and the anti-eclipse clamp holds the reset",
+             "# sample at its floor, so the output must not fold back under 1.2 V.",
              "#",
              "# exposure_fs    swing_v       cds_v"]
     lines += [f"{e:12.5f} {s:11.6f} {c:11.6f}" for e, s, c in reads]
     lines += ["#",
-              f"# fold-back exposure      {figures['fold_back_fs']:.3f} full scales "
-              "(output falls back under 1.2 V)",
-              f"# peak output             {figures['peak_v']:.4f} V",
+              f"# full scale reached      {figures['full_scale_fs']:.3f} full scales, "
+              f"no fold-back to {figures['top_fs']:.0f} full scales",
+              f"# peak output             {figures['peak_v']:.4f} V at "
+              f"{figures['peak_fs']:.3f} full scales",
+              f"# lowest after the peak   {figures['lowest_past_v']:.4f} V at "
+              f"{figures['lowest_past_fs']:.3f} full scales",
               f"# inside full scale       {figures['inside_reads']} reads, gain "
               f"{figures['gain']:.6f}, nonlinearity {figures['inl_pct_fs']:.4f} % FS"]
     if len(lines) > RAMP_LOG_LINES:
@@ -498,7 +605,7 @@ def main(argv=None):
         print(f"model: {error}", file=sys.stderr)
         return 1
     for name, value in parameters.items():
-        print(f"* {name:<14} {value: .6e}")
+        print(f"* {name:<15} {value: .6e}")
     for name, value in fitted.items():
         print_figure(name, value)
     print_figure("transistor_gain", transistor)
