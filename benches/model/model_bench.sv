@@ -13,7 +13,7 @@ module model_bench;
     localparam int  FRAMES     = 1 + RAMP_STEPS / ROWS + 2;
     localparam real READ_DELAY = 350.0;
     localparam real VRST       = 1.40;
-    localparam real SENSE_CAP  = 88e-15;
+    localparam real SENSE_CAP  = 74.3e-15;
 
     // Swings of the ramp
     localparam real RAMP_LOW   = 0.005;
@@ -52,31 +52,35 @@ module model_bench;
     );
 
     column_model #(
-        .VRST          (VRST),
-        .RESET_DROP    (RESET_DROP),
-        .SENSE_CAP     (SENSE_CAP),
-        .FOOT_0        (FOOT_0),
-        .FOOT_1        (FOOT_1),
-        .FOOT_2        (FOOT_2),
-        .FOOT_TAU_NS   (FOOT_TAU_NS),
-        .FOOT_RISE     (FOOT_RISE),
-        .FOOT_FALL     (FOOT_FALL),
-        .COL_FLOOR     (COL_FLOOR),
-        .APERTURE_NS   (APERTURE_NS),
-        .SWITCH_TAU_NS (SWITCH_TAU_NS),
-        .PEDESTAL_0    (PEDESTAL_0),
-        .PEDESTAL_1    (PEDESTAL_1),
-        .PEDESTAL_2    (PEDESTAL_2),
-        .HOLD_MEMORY   (HOLD_MEMORY),
-        .MEMORY_KNEE   (MEMORY_KNEE),
-        .FEEDTHROUGH   (FEEDTHROUGH),
-        .DROOP_0       (DROOP_0),
-        .DROOP_1       (DROOP_1),
-        .BUFFER_0      (BUFFER_0),
-        .BUFFER_1      (BUFFER_1),
-        .BUFFER_2      (BUFFER_2),
-        .BUFFER_TAU_NS (BUFFER_TAU_NS),
-        .BUFFER_SLEW   (BUFFER_SLEW)
+        .VRST            (VRST),
+        .RESET_DROP      (RESET_DROP),
+        .SENSE_CAP       (SENSE_CAP),
+        .BLOOM_CURRENT   (BLOOM_CURRENT),
+        .BLOOM_SLOPE     (BLOOM_SLOPE),
+        .FOOT_0          (FOOT_0),
+        .FOOT_1          (FOOT_1),
+        .FOOT_2          (FOOT_2),
+        .FOOT_TAU_NS     (FOOT_TAU_NS),
+        .FOOT_RISE       (FOOT_RISE),
+        .FOOT_FALL       (FOOT_FALL),
+        .COL_FLOOR       (COL_FLOOR),
+        .ECLIPSE_FLOOR   (ECLIPSE_FLOOR),
+        .ECLIPSE_HOLD_NS (ECLIPSE_HOLD_NS),
+        .APERTURE_NS     (APERTURE_NS),
+        .SWITCH_TAU_NS   (SWITCH_TAU_NS),
+        .PEDESTAL_0      (PEDESTAL_0),
+        .PEDESTAL_1      (PEDESTAL_1),
+        .PEDESTAL_2      (PEDESTAL_2),
+        .HOLD_MEMORY     (HOLD_MEMORY),
+        .MEMORY_KNEE     (MEMORY_KNEE),
+        .FEEDTHROUGH     (FEEDTHROUGH),
+        .DROOP_0         (DROOP_0),
+        .DROOP_1         (DROOP_1),
+        .BUFFER_0        (BUFFER_0),
+        .BUFFER_1        (BUFFER_1),
+        .BUFFER_2        (BUFFER_2),
+        .BUFFER_TAU_NS   (BUFFER_TAU_NS),
+        .BUFFER_SLEW     (BUFFER_SLEW)
     ) model (
         .sel_line (sel_line),
         .rst_line (rst_line),

@@ -10,7 +10,7 @@ module ramp_bench;
     localparam int  RAMP_STEPS = 256;
     localparam int  FRAMES     = 1 + RAMP_STEPS / ROWS;
     localparam real READ_DELAY = 350.0;
-    localparam real SENSE_CAP  = 88e-15;
+    localparam real SENSE_CAP  = 74.3e-15;
     localparam real FULL_SCALE = 1.2;
 
     // Exposure is counted in full scales: the swing that a light would give
