@@ -68,12 +68,13 @@ def row_results(time, shs, shr, outr, outs, senses, start, read_delay=READ_DELAY
     return results
 
 
-def reset_levels(time, senses, results, release_before=0.45e-6):
-    """Sense node level at each RST fall, with the photocurrent droop removed.
+def reset_levels(time, senses, results, release_before=0.42e-6):
+    """Sense node level at each release, with the photocurrent droop removed.
 
     The level is extrapolated back to the release from two points after it,
     because a lit pixel keeps discharging between RST falling and its reset
-    sample.
+    sample. RST starts to fall 0.45 us before the reset sample, and over the
+    line's 60 ns fall the reset device lets go about 30 ns in.
     """
     levels = []
     for r, sense in zip(results, senses):

@@ -530,7 +530,7 @@ def write_ramp_log(reads, figures, path):
     lines = ["# model_ramp.log: written by make model-ramp, generator python3 -m tsuru.model "
              "--ramp with benches/model/ramp_bench.sv",
              "# Real-number model alone at its default (tt block-run) parameters, no transistor run.",
-             "# Exposure in full scales of 1.2 V over one 16-row frame of 40 us on 88 fF,",
+             "# Exposure in full scales of 1.2 V over one 16-row frame of 40 us on 74.3 fF,",
              "# light held through the read. Swing is the sense node's, reset sample minus",
              "# signal sample, and cds is OUTR - OUTS. Past full scale the reset device holds",
              "# the sense node above forward bias and the anti-eclipse clamp holds the reset",
