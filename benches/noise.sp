@@ -29,12 +29,13 @@ Vshr    shr     0      0
 * Column, pixel 0 selected
 * ------------------------------------------------------------------------------
 
-* The row driver holds a selected line at 0 V and the others at avdd.
+* The row driver holds a selected line at 0 V and the others at avdd, and
+* every reset line at vab.
 Rsel    0       sel    2k
 Csel    sel     0      0.5p
 
 Xcolumn sense0 vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst vrst
-+       0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++       vab vab vab vab vab vab vab vab vab vab vab vab vab vab vab vab
 +       sel avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd
 +       vrst ibias vab shs shr outs outr vddl avdd 0 column
 

@@ -6,19 +6,28 @@ Tsuru active-column readout: datasheet
 ========
 
 Tsuru reads one column of a 3.3 V line-scan image sensor on IHP SG13G2.
-Each pixel holds the PMOS input half of a unity-gain amplifier, an NMOS
-reset to VRST, a PMOS row select on the source side and a 60 fF sense
-capacitor beside its photodiode. The column foot completes the
-amplifier as a two-stage Miller amplifier whose NMOS source follower drives
-the 2 pF column line and feeds back to the foot's own PMOS half. The column
-gain is set by loop gain, so the spread of pixel source-follower gain that
-limits a 3T pixel does not appear.
+Each 10 um pixel holds its n+ photodiode, the PMOS input half of a
+unity-gain amplifier, an NMOS reset to VRST, a PMOS row select on the source
+side and a 53 fF sense capacitor. The column foot completes the amplifier
+as a two-stage Miller amplifier whose NMOS source follower drives the 2 pF
+column line and feeds back to the foot's own PMOS half, drawn as a copy of
+the pixel. The column gain is set by loop gain, so the spread of pixel
+source-follower gain that limits a 3T pixel does not appear.
 
 A pseudo-differential sample-and-hold samples the signal level and then the
 reset level of each row onto two 1 pF MIM capacitors through bootstrapped
 NMOS switches, and two unity-gain buffers drive the next stage. The CDS
 output is OUTR minus OUTS. A 1.2 V sequencer orders the phases, and each
 channel has its own level shifter to AVDD.
+
+Two clamps handle light far past full scale. Between resets a reset line
+rests at vab, a replica of the reset device's threshold that the bias
+makes, so an overexposed sense node is held by its own reset device near
+-0.06 V instead of forward-biasing its junctions (anti-blooming). Through
+the reset phase a follower clamp on the column line keeps the reset sample
+from falling more than 0.13 to 0.15 V under VRST, so a pixel that
+discharges before its reset sample still reads full scale instead of black
+(anti-eclipse).
 
 1.1 Changes from the 0.35 um original
 -------------------------------------
@@ -48,11 +57,12 @@ The column subcircuit (spice/column.sp) has the ports below.
 ============================  =========  ==========================================
 Port                          Direction  Function
 ============================  =========  ==========================================
-sense0 .. sense15             analog     pixel sense nodes, one photodiode each
-rst0 .. rst15                 input      reset gates, driven to AVDD by the row drivers
+sense0 .. sense15             analog     pixel sense nodes, where the benches apply the photocurrent
+rst0 .. rst15                 input      reset gates, AVDD to reset, vab otherwise, 60 to 70 ns fall
 sel0 .. sel15                 input      row selects, low (0 V) to select, AVDD to deselect
 vrst                          input      reset level, 1.40 V at most
 ibias                         input      bias current, 5 uA into the pin
+vab                           output     anti-blooming level for the reset lines' low rail
 shs, shr                      input      1.2 V sample phases from the sequencer
 outs, outr                    output     held signal and reset levels
 vddl                          supply     1.2 V logic supply
@@ -60,22 +70,40 @@ avdd                          supply     3.0 to 3.6 V analog supply
 gnd                           supply     ground
 ============================  =========  ==========================================
 
+The row drivers belong to the sensor, and two requirements hold for the
+reset lines. Their low level is vab (0.47 to 0.66 V over corners, buffered
+by the sensor at no load on the pin), so that an overexposed pixel's reset
+device carries its photocurrent from VRST. Their fall from AVDD to vab takes
+60 to 70 ns, because over a slow fall the reset device's channel charge
+drains back to VRST and less of the row supply's ripple is left on the
+sense node. A 2 ns fall gave 34.8 dB of rejection at tt on the drawn pixel
+against 38.8 dB with 60 ns (single runs of the psrr bench), and 70 ns plus
+80 ns still fits before SHR opens in a row half as long. Every bench drives
+the reset lines with the 60 ns fall, the fastest that the requirement
+allows, and with the row supply's full ripple on their high level.
+
 2.1 Block ports that differ from the plan
 -----------------------------------------
 
-Four block port lists grew while the design was made. The column's own
-ports are unchanged.
+Several block port lists grew while the design was made. The column
+gained the vab output.
 
-- col_amp has fb, the gate of the feedback PMOS, so that the loop can be
+- The core has fb, the gate of the feedback PMOS, so that the loop can be
   broken by a Tian probe and the feedback can be taken at the far end of the
-  column line. The column ties fb to col.
+  column line. The column ties fb to col. The feedback PMOS and its select
+  are a copy of the pixel (sense node on fb, select and reset on ground,
+  drain on the mirror node) at the foot of the column, so col_amp has the
+  mirror port instead of fb and vwell.
 - bias has vwell, a copy of AVDD through about 1.65 MOhm and 10 pF (a corner
-  near 10 kHz), and col_amp has the matching input. The n-wells of every
-  pixel input and of the feedback PMOS sit on it, because with the wells on
-  AVDD about 5 percent of the supply ripple reached the floating sense node
-  (supply_ac bench on the first schematic, doc/design_failures.rst 1.3).
+  near 10 kHz). The n-wells of every pixel input and of the feedback copy sit
+  on it, because with the wells on AVDD about 5 percent of the supply ripple
+  reached the floating sense node (supply_ac bench on the first schematic,
+  doc/design_failures.rst 1.3). bias also has vab, and the core passes it on.
 - pixel calls its well port nwell instead of avdd, since it ties nothing but
-  the n-well of the input and select devices.
+  the n-well of the input and select devices, and holds its photodiode.
+- sh_channel has clk, its level-shifted phase, which the reset channel
+  lends to eclipse_clamp (col clk vrst vbp vbn avdd gnd), a block of its own
+  on the column line.
 - level_shifter has rail, a supply about 30 mV under AVDD (10 kOhm feed,
   1.2 MOhm bleed, 1 pF) for every stage from the latch on and for the boot
   switch's release inverter, whose avdd port is named rail. Edge coupling

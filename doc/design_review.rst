@@ -373,3 +373,60 @@ schematic, in the clean-clone CI run that section 6 of the datasheet names (comm
      - the levels share one run and one held term, so a corner is one settled run of 16 rows
      - psrr bench CPU in the CI log
      - 1,790 s of CPU for the four corners against 3,600 s, the longest run 386 s of wall time
+
+7 Pixel at pitch and overexposure
+=================================
+
+The findings L1 to L4 of the review of the signed-off column, N5 of the
+review of the next phase and R12 of the first review were closed with the
+pixel drawn at its 10 um pitch. Unless a result says otherwise it comes from
+the clean-clone CI run that section 6 of the datasheet names (commit
+@CI_COMMIT@), on the drawn core's extraction with the sample-and-hold as its
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 24 24 20 18
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Result
+   * - L1
+     - serious
+     - the feedback half (XMfb, XMfbsel) lay bare in the foot, while the pixel input sat under TopMetal1, Metal5 and the MIM's edge, at another distance to its well's edge, with no dummies
+     - the feedback half is a copy of the pixel cell at the foot of the column (sense node on fb, select and reset on ground, drain on the mirror node), with pixel 0 on one side and a dummy pixel on the other; the MIM lies off every input gate
+     - ``make halves`` on the core's and the array's extraction (datasheet section 4.2); gain bench offset at every corner
+     - the copy's gate net carries 3.848 fF of wiring against 3.825 and 3.823 fF on pixels 0 and 7, each coupling within 0.003 fF but the row lines of the cell below; offset sigma @OFFSET@ over 20 samples
+   * - L2
+     - serious
+     - the pixel did not tile (rst and sel short of the cell, stubs outside the pitch, Metal5 over the photodiode's place, no photodiode drawn, no fill factor)
+     - a 10 by 10 um cell with the kit's n+ photodiode (6.28 by 4.52 um) uncovered but for its contact, rst and sel across the cell on Metal3, five Metal4 buses from edge to edge; the benches take the photodiode from the extraction and their lights from the measured 74 fF
+     - DRC and LVS of pixel, pixel_array (16 by 3) and core in signoff/core.toml; ramp, gain and frame span checks
+     - clean and matched; fill factor 28.4 % against 30 % of the 0.35 um original; sense capacitor 53 fF, not the 60 fF planned, so rejection lost margin and the reset lines' fall became a requirement (datasheet section 2)
+   * - L3
+     - serious
+     - a sense node at five times full scale fell to -0.42 V and forward-biased the reset N+ 0.62 um from the n-well on vwell
+     - anti-blooming: the reset lines rest at vab, a replica of the reset device's threshold from the bias, so the reset device carries the photocurrent; a p+ strip on ground stands between the reset N+ and the n-well
+     - column bench rows at five and twenty times full scale at every corner (overexposed_sense_floor, overexposed_well, overexposed_neighbours, overexposed_next_frame)
+     - lowest sense node @FLOOR@; well gap @WELL@; neighbours @NEIGH@; the next frame's same pixels @NEXT@
+   * - L4
+     - minor
+     - extracted resistor bodies leave floating nets
+     - none needed; the noise bench now sets rshunt, because the dummies' inner nodes behind an open select have no DC path either
+     - noise bench at every corner
+     - noise @NOISE@
+   * - N5
+     - serious
+     - dummy pixels with no row driver would float on their photodiodes to zero bias
+     - dummy reset and select lines tied to AVDD in the layout and in spice/core.sp, so their sense nodes sit at VRST; every transient bench sets the photodiodes' transit-time charge to zero, because a dummy's node sits near zero bias until AVDD lifts its reset gate and stalled the step there
+     - LVS of the core; every transient bench
+     - matched; no bench stalls
+   * - R12
+     - noted
+     - a pixel far beyond full scale folded back toward black
+     - anti-eclipse: a follower clamp on the column line, enabled from SHR closing until 80 ns after it opens, holds the reset sample 0.13 to 0.15 V under VRST; the model follows both clamps
+     - column bench rows (overexposed_output); model ramp to twenty full scales (make model-ramp, doc/model_ramp.log)
+     - @CDS@ at five and twenty times full scale on the transistors; the model reads at least full scale from 1.05 to 20 full scales

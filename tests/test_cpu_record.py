@@ -55,11 +55,11 @@ def test_core_and_faults_count_against_the_last_group(tmp_path):
 
 def test_over_budget_is_printed_not_failed(tmp_path, capsys):
     config = tmp_path / "tsuru"
-    write_log(config, "vboot", "tt", cpu(150.0, 0.0))
+    write_log(config, "vboot", "tt", cpu(250.0, 0.0))
     write_log(config, "vboot", "ff_cold", cpu(60.0, 0.0))
     assert cpu_record.main([str(config)]) == 0
     out = capsys.readouterr().out
-    assert "noise, loops, supply: 210 CPU s of 200 s budget, over" in out
+    assert "noise, loops, supply: 310 CPU s of 300 s budget, over" in out
 
 
 def test_run_without_cpu_line_fails(tmp_path, capsys):

@@ -245,11 +245,11 @@ def test_main_reads_overexposed_and_next_frame(tmp_path, capsys):
 def test_reset_level_extrapolated_to_the_release():
     time = np.linspace(0, 4e-6, 40001)
     reset_at = 3e-6
-    release = reset_at - 0.42e-6
+    release = reset_at - 0.43e-6
     slope = -0.1e6
     sense = np.where(time < release, 1.395, 1.395 + slope * (time - release))
     results = [{"reset_at": reset_at}]
     assert frame.reset_levels(time, [sense], results)[0] == pytest.approx(1.395, abs=1e-6)
-    # a release taken 30 ns early reads the droop of those 30 ns as level
+    # a release taken 20 ns early reads the droop of those 20 ns as level
     early = frame.reset_levels(time, [sense], results, release_before=0.45e-6)[0]
-    assert early == pytest.approx(1.395 - slope * 30e-9, abs=1e-6)
+    assert early == pytest.approx(1.395 - slope * 20e-9, abs=1e-6)

@@ -12,12 +12,13 @@ from tsuru.waves import MeasureError
 
 # Budgets in CPU seconds (user plus system), every corner and sample
 BUDGETS = {
-    "rejection":              3600,
+    "rejection":              2200,
     "gain and offset":        2800,
     "model":                  1200,
-    "column":                 1200,
-    "ramp, settle, stress":   2000,
-    "noise, loops, supply":   200,
+    "column":                 1600,
+    "ramp, settle, stress":   2400,
+    "crosstalk":              500,
+    "noise, loops, supply":   300,
     "faults, core, logic":    1000,
 }
 

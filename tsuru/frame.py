@@ -68,13 +68,15 @@ def row_results(time, shs, shr, outr, outs, senses, start, read_delay=READ_DELAY
     return results
 
 
-def reset_levels(time, senses, results, release_before=0.42e-6):
+def reset_levels(time, senses, results, release_before=0.43e-6):
     """Sense node level at each release, with the photocurrent droop removed.
 
     The level is extrapolated back to the release from two points after it,
     because a lit pixel keeps discharging between RST falling and its reset
-    sample. RST starts to fall 0.45 us before the reset sample, and over the
-    line's 60 ns fall the reset device lets go about 30 ns in.
+    sample. RST starts to fall 0.45 us before the reset sample, and the line
+    passes VRST plus the reset device's threshold about 20 ns into its 60 ns
+    fall. Each 10 ns of error in that instant moves a level by the droop of
+    10 ns, 0.9 mV on the brightest row of the column bench.
     """
     levels = []
     for r, sense in zip(results, senses):

@@ -145,6 +145,12 @@ Veclipse eclipse 0     pwl(0 0 47.1u 0 47.101u {vdd} 47.7u {vdd} 47.701u 0)
 Xclamp  col eclipse vrst vbp vbn avdd 0 eclipse_clamp
 
 .options method=gear reltol=1e-4
+.options klu
+
+* At ss_cold the point at time zero, with the lit pixels' photocurrents
+* against their reset devices, ended in NaN and the run stopped on its first
+* step. 1 TOhm from every node, as in the column rig, gives the point.
+.options rshunt=1e12
 
 .control
 * The kit's n+ diode stalls the transient where a lit node crosses zero

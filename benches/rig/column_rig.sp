@@ -171,6 +171,10 @@ Xloadr  outr gnd cap_cmim w=18.26u l=18.26u
 
 .options method=gear reltol=1e-4
 
+* KLU took 9 % off a gain run at tt with every sampled level unchanged to
+* 1 uV. It breaks .noise, which has a deck of its own.
+.options klu
+
 * An open sampling capacitor leaves its buffer's gate with no DC path, and
 * the operating point of a settled start failed on it and fell back to a
 * transient one of about 40 s. 1 TOhm from every node, the size of gmin

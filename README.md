@@ -1,26 +1,32 @@
 # Tsuru
 
 Tsuru is the active-column readout of one column of a 3.3 V line-scan image
-sensor, built from transistors on IHP SG13G2. Each pixel holds only the PMOS
-input half of a unity-gain amplifier, with an NMOS reset to VRST, a PMOS row
-select on the input's source side and a 60 fF sense capacitor. The column foot closes the loop as a two-stage Miller amplifier
-whose NMOS source follower drives the 2 pF column line, so the column gain is
-set by loop gain rather than by a pixel source follower. A bootstrapped
+sensor, built from transistors on IHP SG13G2. Each 10 um pixel holds only its
+n+ photodiode, the PMOS input half of a unity-gain amplifier, an NMOS reset
+to VRST, a PMOS row select on the input's source side and a 53 fF sense
+capacitor, and tiles by abutment (fill factor 28 %). The column foot closes
+the loop as a two-stage Miller amplifier whose NMOS source follower drives
+the 2 pF column line, so the column gain is set by loop gain rather than by
+a pixel source follower. Its feedback half is drawn as a copy of the pixel.
+An overexposed pixel is held above forward bias by its own reset device,
+whose line rests at the column's vab level (anti-blooming), and a clamp on
+the column line keeps its reset sample near VRST, so it reads full scale,
+not black (anti-eclipse). A bootstrapped
 pseudo-differential sample-and-hold takes the signal and then the reset level
 of each row, two unity-gain buffers drive the next stage, and a 1.2 V CDS
 sequencer in SystemVerilog orders the phases. The CDS output is OUTR minus
 OUTS.
 
 ```
-             pixel (x16)                       column foot                  sample-and-hold (x2)
+             pixel (x16, 10 um)                column foot                  sample-and-hold (x2)
  sense --+-- Mrst(n) -- VRST          +------------------------------+
-   |     +-- Csense 60 fF   ctail ----| Mfb(p) half, tail current    |    +-----------------------------+
-  PD     +-- Min(p) gate      |       | NMOS mirror (diode on Mfb)   |    | level shifter (1.2 V->AVDD) |
- (bench)     Min source -- Msel(p)    | stage 2: NMOS common source  |    | boot switch -- Cs 1 pF      |--> OUTS
-             Min drain ---- cdrain ---| NMOS source follower --------+-col-| buffer (unity gain)         |--> OUTR
-                                      | Cc, Rz between cdrain, stage 2|    +-----------------------------+
-                                      +------------------------------+
- IBIAS -- bias (cascoded mirror) -- vbp vbpc vbn vbnc vboot vwell
+   |     +-- Csense 53 fF   ctail ----| feedback half: a pixel copy, |    +-----------------------------+
+  PD     +-- Min(p) gate      |       |   tail current               |    | level shifter (1.2 V->AVDD) |
+ (n+)        Min source -- Msel(p)    | NMOS mirror (diode on copy)  |    | boot switch -- Cs 1 pF      |--> OUTS
+             Min drain ---- cdrain ---| stage 2, NMOS follower ------+-col-| buffer (unity gain)         |--> OUTR
+ rst low = vab (anti-blooming)        | Cc, Rz between cdrain, stage2|  | +-----------------------------+
+                                      +------------------------------+  +-- eclipse clamp (reset phase)
+ IBIAS -- bias (cascoded mirror) -- vbp vbpc vbn vbnc vboot vab vwell
  clk, rst_n -- cds_sequencer (1.2 V) -- row[3:0] sel rst (sensor row drivers), shs shr (level shifters)
 ```
 
@@ -84,9 +90,12 @@ make column      # the whole column at tt, prints the 16-row frame
 make test        # what CI runs: unit tests, signoff run, CPU record, pending list
 ```
 
-`make layout` draws the core (sixteen pixels, column foot and bias) with
-Magic into `build/layout`, and every bench then simulates the core's
-extraction, its routing included. Other targets run one bench at one corner
+`make layout` draws the pixel, a 16 by 3 pixel array, the column foot, the
+bias and the core (sixteen pixels between dummies, the feedback copy, foot
+and bias) with Magic into `build/layout`, and every bench then simulates the
+core's extraction, its routing included. `make png` draws their pictures
+into `doc/`, and `make halves` lists the extracted capacitances of the
+pixel inputs and the feedback copy. Other targets run one bench at one corner
 (`make ramp`, `make psrr`, `make noise`, `make settle`, `make stress`,
 `make gain`, `make loops`, `make model`, `make sequencer`, with
 `CORNER=ss_hot` and so on), and `make flow` takes the sequencer through the
