@@ -158,34 +158,38 @@ of the gain bench's three rows.
 ==============================  ==========  ========  ========  ========  ========
 Figure, extracted core          Limit       tt        ss_hot    ss_cold   ff_cold
 ==============================  ==========  ========  ========  ========  ========
-frame error (% FS)              3.0         0.221     0.289     0.195     0.176
-full-scale swing (mV)           1200        1228      1232      1231      1225
-five times full scale (mV)      1200        1268      1275      1278      1256
-power (uW)                      400 at tt   313       275       278       360
-power-up (us)                   printed     1.79      1.90      1.85      1.67
-nonlinearity (% FS)             1.0         0.0029    0.0024    0.0035    0.0031
-signal settling (us)            1.0         0.571     0.676     0.480     0.498
-reset settling (us)             1.0         0.620     0.626     0.613     0.605
-gain, no mismatch               0.98-1.01   0.9999    1.0002    0.9998    0.9999
-rejection, worst level (dB)     36          39.30     39.55     39.50     39.42
-rejection, dark rows (dB)       printed     39.30     39.55     39.50     39.42
-rejection, mid-scale (dB)       printed     39.43     39.61     39.63     39.91
-rejection, full scale (dB)      printed     39.76     39.86     39.88     40.24
-noise at 105 C (uV rms)         450         371       356       356       389
-Cs in the noise run (fF)        printed     1004      1104      1104      904
-noise, tracking path (uV)       printed     268       258       258       280
+frame error (% FS)              3.0         0.321     0.413     0.283     0.270
+full-scale swing (mV)           1200        1228      1229      1230      1226
+5 and 20 x full scale (mV)      1200        1273      1249      1281      1289
+lowest sense node (mV)          -200        -60       -80       -44       -43
+rows next to them (% FS)        1.5         0.321     0.413     0.283     0.270
+same pixels, next frame (% FS)  1.5         0.002     0.008     0.006     0.005
+well under AVDD (mV)            15          9.0       9.2       8.8       9.0
+power (uW)                      400 at tt   317       278       282       365
+power-up (us)                   printed     1.80      1.90      1.88      1.69
+nonlinearity (% FS)             1.0         0.0044    0.0035    0.0051    0.0047
+signal settling (us)            1.0         0.572     0.671     0.497     0.495
+reset settling (us)             1.0         0.664     0.663     0.651     0.649
+gain, no mismatch               0.98-1.01   0.9999    1.0002    @G_SSC@    0.9999
+rejection, worst level (dB)     36          38.76     39.94     40.33     38.52
+rejection, dark rows (dB)       printed     38.76     39.94     40.33     38.52
+rejection, mid-scale (dB)       printed     39.41     40.52     40.97     39.46
+rejection, full scale (dB)      printed     39.06     40.52     41.07     39.84
+noise at 105 C (uV rms)         450         367       352       352       385
+Cs in the noise run (fF)        printed     1004      1105      1105      904
+noise, tracking path (uV)       printed     263       253       253       275
 noise, two buffers (uV)         printed     235       225       225       247
 noise, kT/C of both Cs (uV)     printed     102       97        97        108
-noise, switch share / 2kT/Cs    0.5 to 2    0.665     0.673     0.673     0.658
-switch stress, 1 ns (V)         3.6         3.300     3.041     3.219     3.600
-switch peak (V)                 3.7         3.329     3.045     3.291     3.644
-column loop PM (deg)            45          79.8      78.7      88.0      79.2
-column loop GM (dB)             10          17.0      18.5      14.8      15.7
+noise, switch share / 2kT/Cs    0.5 to 2    0.674     0.682     0.682     0.666
+switch stress, 1 ns (V)         3.6         3.300     3.023     3.222     3.600
+switch peak (V)                 3.7         3.328     3.042     3.305     3.644
+column loop PM (deg)            45          80.3      79.2      88.6      80.0
+column loop GM (dB)             10          17.7      19.3      15.5      16.4
 buffer loop PM (deg)            45          58.8      60.0      65.1      56.2
 buffer loop GM (dB)             10          33.1      36.1      30.0      30.3
-stage-2 headroom (mV)           0           661       339       304       993
-reset overshoot (mV)            printed     15.0      17.9      5.5       15.3
-sense-node coupling (%)         1.0         0.19      0.15      0.12      0.25
+stage-2 headroom (mV)           0           715       402       327       1045
+reset overshoot (mV)            printed     4.3       4.0       2.9       4.1
+sense-node coupling (%)         1.0         0.25      0.21      0.17      0.34
 VBOOT over 3.0 to 3.6 V (mV)    50          6.5       6.7       6.3       6.3
 ==============================  ==========  ========  ========  ========  ========
 
