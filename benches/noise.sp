@@ -59,9 +59,8 @@ Rbattery charge  xcolumn.xsignal.xswitch.top    1G noisy=0
 * the held reset sample, on the same terms
 Rheld   xcolumn.xreset.cs xcolumn.col 1G noisy=0
 
-* The drawn dummy pixels' inner nodes, behind a select that never opens,
-* have no DC path, and without rshunt the point failed gmin and source
-* stepping at tt and 105 C. 1 TOhm from every node is the size of gmin beside
+* On the drawn core the point failed gmin and source stepping at tt and
+* 105 C without rshunt. 1 TOhm from every node is the size of gmin beside
 * every junction, as in the column rig.
 .options rshunt=1e12
 

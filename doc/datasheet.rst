@@ -147,9 +147,10 @@ opens at 42, and the next stage reads OUTR minus OUTS from tick 42 to 50.
 
 The figures below come from the whole ``signoff run signoff/tsuru.toml``
 that ``.ci/run`` made in a clean clone (section 6), one run of every bench
-at each corner, with the drawn core (sixteen pixels, column foot and bias)
-simulated as one extraction, capacitance only with its routing, and the
-sample-and-hold as its schematic. That run ended SIGNOFF PASS. Gain spread
+at each corner, with the drawn core (sixteen pixels between dummies, the
+feedback copy, column foot and bias) simulated as one extraction,
+capacitance only with its routing, and the sample-and-hold and the eclipse
+clamp as their schematics. That run ended SIGNOFF PASS. Gain spread
 and offset sigma need mismatch samples and are given in section 4.1, the
 model's figures in section 4.5, and the same benches on the schematic in
 section 4.6. The gain without mismatch is the model bench's transistor run
@@ -170,11 +171,11 @@ power-up (us)                   printed     1.80      1.90      1.88      1.69
 nonlinearity (% FS)             1.0         0.0044    0.0035    0.0051    0.0047
 signal settling (us)            1.0         0.572     0.671     0.497     0.495
 reset settling (us)             1.0         0.664     0.663     0.651     0.649
-gain, no mismatch               0.98-1.01   0.9999    1.0002    @G_SSC@    0.9999
-rejection, worst level (dB)     36          38.76     39.94     40.33     38.52
-rejection, dark rows (dB)       printed     38.76     39.94     40.33     38.52
-rejection, mid-scale (dB)       printed     39.41     40.52     40.97     39.46
-rejection, full scale (dB)      printed     39.06     40.52     41.07     39.84
+gain, no mismatch               0.98-1.01   0.9999    1.0002    0.9998    0.9999
+rejection, worst level (dB)     36          38.78     39.94     40.33     38.47
+rejection, dark rows (dB)       printed     38.78     39.94     40.33     38.47
+rejection, mid-scale (dB)       printed     39.40     40.52     40.97     39.50
+rejection, full scale (dB)      printed     39.08     40.54     41.07     39.91
 noise at 105 C (uV rms)         450         367       352       352       385
 Cs in the noise run (fF)        printed     1004      1105      1105      904
 noise, tracking path (uV)       printed     263       253       253       275
@@ -194,9 +195,11 @@ VBOOT over 3.0 to 3.6 V (mV)    50          6.5       6.7       6.3       6.3
 ==============================  ==========  ========  ========  ========  ========
 
 Every binding row above is met at every corner. The stretch rows are missed
-for signal settling at tt and ss_hot (0.57 and 0.68 us against 0.5 us), for
-reset settling (0.61 to 0.63 us) and for rejection (39.3 to 39.6 dB against
-46 dB). The dark rows set the rejection figure at every corner. The switch
+for signal settling at tt and ss_hot (0.57 and 0.67 us against 0.5 us), for
+reset settling (0.65 to 0.66 us) and for rejection (38.5 to 40.3 dB against
+46 dB). The dark rows set the rejection figure at every corner. The rows at
+five and twenty times full scale, their neighbours and the next frame are
+described in section 5.2. The switch
 stress at ff_cold is the supply itself (3.5999 V at the IP's AVDD pin,
 after the bench's 1 Ohm feed), so no node is held above AVDD. The noise
 figure is an estimate from .noise plus kT/C, not a transient noise
@@ -247,19 +250,21 @@ before selection, so it holds the selection kick and both buffers.
 ==============================  ==========  ========  ========  ========  ========
 Figure                          Limit       tt        ss_hot    ss_cold   ff_cold
 ==============================  ==========  ========  ========  ========  ========
-offset sigma (mV)               1.5         0.798     0.794     0.780     0.788
-gain, mean + 3 sigma            1.01        1.0025    1.0026    1.0024    1.0025
-gain, mean - 3 sigma            0.98        0.9972    0.9976    0.9972    0.9972
+offset sigma (mV)               1.5         0.908     0.983     0.889     0.884
+gain, mean + 3 sigma            1.01        1.0024    1.0029    1.0024    1.0024
+gain, mean - 3 sigma            0.98        0.9971    0.9974    0.9971    0.9971
 ==============================  ==========  ========  ========  ========  ========
 
-The dark row's selection kick spans -3.2 to -2.6 mV at tt, 1.4 to 1.9 mV
-at ss_hot, -3.5 to -3.0 mV at ss_cold and -4.0 to -3.3 mV at ff_cold over
-the 20 samples. Single ``signoff sim`` runs of the same 20 samples on
-commit aa0bf78, with the buffer and sense voltages read at the sample
-instants, showed that most of the offset sigma is the static offset between
-the two buffers (0.78 to 0.84 mV on the dark row) and that the selection
-kick adds 0.13 to 0.18 mV sigma. The offset mean follows the selection kick
-(section 5.1).
+The offset sigma is 0.88 to 0.98 mV against 0.78 to 0.80 mV on the
+previous core, and its parts were not separated in a run. The offset mean
+is -15.4, -8.5, -14.2 and -18.5 mV (tt, ss_hot, ss_cold, ff_cold), against
+about -3 mV before. The select line of the row before runs 0.72 um from the
+next pixel's sense wiring and couples 0.19 fF to it (section 4.2), which
+over 74 fF and a 3.3 V swing accounts for about 8 mV of it, an estimate.
+That line is low while the gain bench takes the dark pixel's reference
+level, during the bright row before it, and high at both of its samples,
+so it moves the bench's reference and not a frame's image, where the line
+is high at the pixel's reset and at its next signal sample alike.
 
 The 300-sample record was made at ss_hot, the corner with the largest
 20-sample offset sigma, by ``make mismatch MISMATCH_CORNERS=ss_hot`` on
@@ -346,7 +351,8 @@ foot dummy to their tracks on Metal4. The core measures 369.3 x 201.95 um.
 The fb port is not joined to col inside the core. spice/column.sp joins
 them, and the loop bench breaks the loop there.
 
-The checks of the drawn cells on commit 6338f62 are listed below. DRC and
+The checks of the drawn cells are listed below, from commit 6338f62, whose
+layout the CI run of section 6 built unchanged. DRC and
 LVS come from ``signoff run signoff/core.toml --only drc,lvs``, and the
 LU.b and wide-line spacing counts from ``python3 -m tsuru.rules`` on each
 cell's GDS.
@@ -359,17 +365,15 @@ pixel_array                     clean       240 devices, 89 ports     0         
 core                            clean       132 devices, 63 ports     0           0
 ==============================  ==========  ========================  ==========  ==========
 
-The column loop is judged on the extracted core by signoff/core.toml. The
-table below still holds the figures of the previous core, with its 5 um by
-10 um pixel strips and the feedback half drawn as two devices in the foot,
-from an earlier clean-clone CI run. It has not been rerun on the present
-core.
+The column loop is judged on the extracted core by signoff/core.toml,
+through pixel 0 and the feedback copy. The figures below come from the
+``signoff run signoff/core.toml`` of the clean-clone CI run of section 6.
 
 ==============================  ==========  ========  ========  ========
 Figure                          Limit       tt        ss_hot    ff_cold
 ==============================  ==========  ========  ========  ========
-column loop PM (deg)            45          79.8      78.7      79.2
-column loop GM (dB)             printed     17.0      18.5      15.7
+column loop PM (deg)            45          80.3      79.2      80.0
+column loop GM (dB)             printed     17.7      19.3      16.4
 operating point (mV)            10          0.14      0.15      0.14
 ==============================  ==========  ========  ========  ========
 
@@ -515,49 +519,61 @@ the build folder, and the flow's own LVS is not run.
 
 The real-number model (model/column_model.sv) follows the equations of the
 blocks. Each pixel's sense node is reset to VRST less a fitted drop, and is
-discharged by its photocurrent over the sense capacitance down to a clamp
-where its photodiode is forward-biased. The foot maps the selected sense
-node to the column line by a quadratic, settles it with one time constant
-and separate slew limits up and down, and clips it at its floor. Each switch
-tracks the column after an aperture delay and leaves a level-dependent
-pedestal as it opens. An upward step beyond a knee leaves a further error
-on the held sample, because the buffer is still settling from it when the
-switch opens. The open switch passes a share of each column step and
-droops. Each buffer maps the held sample by a quadratic and follows it with
-one time constant and a slew limit. The CDS output is OUTR minus OUTS. The
-parameters are listed below, with the fit at tt of the CI run of section 6.
-The model's default parameters in model/column_model.sv are the tt fit of
-an earlier run on the separately extracted leaves, and differ from these by
-under 2 % except DROOP, HOLD_MEMORY and MEMORY_KNEE.
+discharged by its photocurrent over the sense capacitance. While its reset
+line rests at vab, its reset device feeds it BLOOM_CURRENT exp(-v /
+BLOOM_SLOPE) from VRST, so an overexposed node settles where that current
+equals the light. The foot maps the selected sense node to the column line
+by a quadratic, settles it with one time constant and separate slew limits
+up and down, and clips it at its floor. From SHR closing until
+ECLIPSE_HOLD_NS after it opens, the column's target is held at or above
+ECLIPSE_FLOOR. Each switch tracks the column after an aperture delay and
+leaves a level-dependent pedestal as it opens. An upward step beyond a knee
+leaves a further error on the held sample, because the buffer is still
+settling from it when the switch opens. The open switch passes a share of
+each column step and droops. Each buffer maps the held sample by a
+quadratic and follows it with one time constant and a slew limit. The CDS
+output is OUTR minus OUTS. The parameters are listed below, with the fit at
+tt of the CI run of section 6. The model's default parameters in
+model/column_model.sv were written from the tt fit of the clean-clone run of
+commit 80b6713, before the block run took KLU and rshunt (section 6.2). They
+differ from the fit above by under 4 % except DROOP_0..1, which the 1 TOhm
+of rshunt moved from -0.27 to -2.47 uV/us at 0.75 V, the same leakage that
+the column rig's benches carry.
 
-==============  ===============================================  =========  ==========
-Parameter       Meaning                                          Unit       tt fit
-==============  ===============================================  =========  ==========
-RESET_DROP      sense node below VRST after RST falls            V          8.71 mV
-SENSE_CLAMP     sense node with its photodiode forward-biased    V          -0.42
-FOOT_0..2       column line against sense node, quadratic        V, 1, 1/V  gain 0.99991
-FOOT_TAU_NS     column settling time constant                    ns         34.5
-FOOT_RISE       column slew up                                   V/us       5.22
-FOOT_FALL       column slew down                                 V/us       5.99
-COL_FLOOR       lowest column level                              V          -14 uV
-APERTURE_NS     switch opening after its phase                   ns         1.94
-SWITCH_TAU_NS   tracking time constant of switch and Cs          ns         6.14
-PEDESTAL_0..2   held minus tracked level at opening, quadratic   V, 1, 1/V  -1.83 mV at 0.75 V
-HOLD_MEMORY     held-sample error per volt of upward step        V/V        40 ppm
-MEMORY_KNEE     upward step at which that error starts           V          1.005
-FEEDTHROUGH     share of a column step reaching the held sample  1          -12 ppm
-DROOP_0..1      held sample drift, linear in its level           V/us       -0.40 uV/us at 0.75 V
-BUFFER_0..2     output against held sample, quadratic            V, 1, 1/V  gain 0.99999
-BUFFER_TAU_NS   buffer time constant                             ns         30.5
-BUFFER_SLEW     buffer slew                                      V/us       2.24
-==============  ===============================================  =========  ==========
+================  ===============================================  =========  ====================
+Parameter         Meaning                                          Unit       tt fit
+================  ===============================================  =========  ====================
+RESET_DROP        sense node below VRST after RST falls            V          6.98 mV
+BLOOM_CURRENT     reset device's current into a node at 0 V        A          5.03 nA
+BLOOM_SLOPE       its fall per e-fold of the node's rise           V          26.8 mV
+ECLIPSE_FLOOR     lowest column level while the clamp is enabled   V          1.279
+ECLIPSE_HOLD_NS   clamp enabled past SHR opening                   ns         81.9
+FOOT_0..2         column line against sense node, quadratic        V, 1, 1/V  gain 0.99991
+FOOT_TAU_NS       column settling time constant                    ns         32.2
+FOOT_RISE         column slew up                                   V/us       5.21
+FOOT_FALL         column slew down                                 V/us       5.89
+COL_FLOOR         lowest column level                              V          -15 uV
+APERTURE_NS       switch opening after its phase                   ns         1.94
+SWITCH_TAU_NS     tracking time constant of switch and Cs          ns         6.02
+PEDESTAL_0..2     held minus tracked level at opening, quadratic   V, 1, 1/V  -1.83 mV at 0.75 V
+HOLD_MEMORY       held-sample error per volt of upward step        V/V        26 ppm
+MEMORY_KNEE       upward step at which that error starts           V          0.880
+FEEDTHROUGH       share of a column step reaching the held sample  1          -11 ppm
+DROOP_0..1        held sample drift, linear in its level           V/us       -2.47 uV/us at 0.75 V
+BUFFER_0..2       output against held sample, quadratic            V, 1, 1/V  gain 0.99999
+BUFFER_TAU_NS     buffer time constant                             ns         30.0
+BUFFER_SLEW       buffer slew                                      V/us       2.24
+================  ===============================================  =========  ====================
 
-SENSE_CLAMP is taken from the column bench's row at five times full scale.
-Every other parameter is fitted at each corner by the model bench
-(tsuru/model.py) from a block run of the foot, with all 16 pixels, and one
-sample-and-hold channel (benches/model/blocks.sp), whose sense node is
-driven through 18 reads with the sequencer's phase timing, upward steps of
-0.6 to 1.25 V and one read at -0.30 V for the floor. The model then runs
+Every parameter is fitted at each corner by the model bench
+(tsuru/model.py) from a block run of the drawn core and one
+sample-and-hold channel with the eclipse clamp (benches/model/blocks.sp).
+Its sense node 0 is driven through 18 reads with the sequencer's phase
+timing, upward steps of 0.6 to 1.25 V and one read at -0.30 V for the floor,
+during which the clamp is enabled for 0.6 us. Pixels 2 to 4 are lit at 20,
+5 and 2 times the full-scale photocurrent with their reset lines at vab,
+and the fit takes BLOOM_CURRENT and BLOOM_SLOPE from the three levels where
+their reset devices carry the light. The model then runs
 under the cds_sequencer RTL in Icarus, through a 256-step ramp of sense-node
 swing from 5 mV to 1.245 V, one 16-row frame of mixed swings, and the gain
 bench's three rows in their order. The bench runs the gain bench
@@ -573,23 +589,25 @@ gain comes from the gain bench's settled run, which reads a dark row first
 The specification bounds the gain error at 0.2 %. The project also holds it
 at 0.02 % (model_gain_resolution), and holds the fitted pedestal at tt
 within 4 mV (model_pedestal), about twice the main switch's channel and
-overlap charge over 1 pF. The transistor gains lie within 0.017 % of one,
+overlap charge over 1 pF. The transistor gains lie within 0.021 % of one,
 so a model fixed at a gain of one would meet 0.02 % at every corner, and
 the pedestal row is the one that catches a slip of a block.
 
 ==============================  ==========  ========  ========  ========  ========
 Figure                          Limit       tt        ss_hot    ss_cold   ff_cold
 ==============================  ==========  ========  ========  ========  ========
-gain, transistors (gain bench)  printed     0.99988   1.00016   0.99983   0.99986
-gain, model, same three rows    printed     0.99990   1.00023   0.99986   0.99991
-gain error (%)                  0.2         0.0018    0.0065    0.0033    0.0043
-gain, model ramp                printed     0.99989   0.99991   0.99986   0.99991
-ramp gain error (%)             printed     0.0011    0.0249    0.0033    0.0046
-ramp nonlinearity (ppm FS)      printed     2.7       42.3      0.6       5.6
-frame error, model (% FS)       printed     0.011     0.020     0.014     0.009
-pedestal at 0.75 V (mV)         4 at tt     -1.83     -1.56     -1.87     -2.11
-held error, 1.25 V step (uV)    printed     9.9       412       0.1       -3.5
-largest fit residual (uV)       printed     10.5      57.6      6.0       3.9
+gain, transistors (gain bench)  printed     0.99989   1.00021   0.99983   0.99986
+gain, model, same three rows    printed     0.99988   1.00024   0.99985   0.99989
+gain error (%)                  0.2         0.0007    0.0029    0.0019    0.0025
+gain, model ramp                printed     0.99987   0.99991   0.99985   0.99989
+ramp gain error (%)             printed     0.0021    0.0305    0.0016    0.0027
+ramp nonlinearity (ppm FS)      printed     7.4       93.4      1.1       5.8
+frame error, model (% FS)       printed     0.013     0.021     0.015     0.010
+pedestal at 0.75 V (mV)         4 at tt     -1.83     -1.55     -1.87     -2.11
+held error, 1.25 V step (uV)    printed     9.6       409.0     1.3       -3.2
+bloom floor, 20 x FS (mV)       printed     -59.0     -79.4     -43.3     -41.4
+eclipse floor (V)               printed     1.279     1.258     1.285     1.293
+largest fit residual (uV)       printed     23.6      105.8     12.8      10.8
 ==============================  ==========  ========  ========  ========  ========
 
 The model's ramp, frame and fold-back are model figures. Its ramp gain
@@ -597,18 +615,18 @@ differs from its three-row gain at ss_hot because every read of the ramp
 steps the outputs down, while the gain bench's dark row follows its
 brightest (section 5.4). The planted fault boot_switch_width_digit
 (tests/faults/) enters the main switch 10 um wide instead of 1 um. The
-sign-off run caught it by model_pedestal, with a pedestal of -14.8 mV at
+sign-off run caught it by model_pedestal, with a pedestal of -14.7 mV at
 tt on the patched copy.
 
 Records too long for CI run on the model alone. ``make model-ramp`` runs
-it at its tt parameters over 256 exposures from dark to twenty full scales
-of a 40 us frame (doc/model_ramp.log). Inside full scale its 13 reads are
-linear within 0.0002 % FS. The output saturates at 1.376 V and falls back
-under the 1.2 V full scale at 15.4 full scales, because photocurrent keeps
-discharging the sense node between RST falling and the reset sample. At
-the column bench's five times full scale, about 9.3 full scales in the
-record's units, the model reads 1.276 V against 1.256 to 1.278 V on the
-transistors.
+it at its default parameters over 256 exposures from dark to twenty full
+scales of a 40 us frame (doc/model_ramp.log). Inside full scale its 13 reads
+are linear within 0.0001 % FS. Past full scale the output peaks at 1.365 V
+near two full scales, where the reset sample already droops, and then
+settles on the clamp's floor, 1.279 V from about ten full scales to twenty,
+so it never falls back under the 1.2 V full scale. On the transistors the
+rows at five and twenty times full scale read 1.249 to 1.289 V at the four
+corners (section 4).
 
 4.6 Schematic
 -------------
@@ -693,9 +711,12 @@ inner node, for each sample. Over the 300 samples at ss_hot the kick is
 and on the schematic the kick is -3.7 to -13.2 mV over the four corners
 (section 4.6). Single ``signoff sim`` runs of the gain bench without
 mismatch on commit aa0bf78 (extracted pixel) gave k of 0.0009 (ss_hot) to
-0.0086 (ss_cold and ff_cold) and a dark kick of -5.2 to 1.2 mV, and over
-the 20 samples of the CI run of section 6 the kick is -4.0 to 1.9 mV
-(section 4.1). The readout is
+0.0086 (ss_cold and ff_cold) and a dark kick of -5.2 to 1.2 mV on the
+previous core. Over the 20 samples of the CI run of section 6, on the drawn
+pixel, the dark kick is -15.7 to -15.0 mV at tt, -8.4 to -7.8 mV at ss_hot,
+-14.4 to -13.8 mV at ss_cold and -18.8 to -18.0 mV at ff_cold, most of it
+the previous row's select line on the bench's reference level (section
+4.1). The readout is
 judged from the sense node on, so the kick adds a dark offset of a few millivolts, and its
 mismatch is part of the residual offset. A signal sample therefore reads
 the sense node scaled by 1/(1 - k), which differs from one by under one
@@ -704,21 +725,51 @@ percent.
 5.2 Full scale and beyond
 -------------------------
 
-The column bench reads row 2 at full scale and exposes row 4 at five times
-full scale. The full-scale row swings 1.225 to 1.232 V at its samples and
-reads 2.1 to 3.5 mV high, 0.29 % FS at most, because the bottom of the range
-is where the input device and the switch work hardest. The overexposed row's
-sense node runs past zero and sits at about -0.42 V on its forward-biased
-photodiode when the signal is sampled. Its CDS output is 1.256 to 1.278 V, so
-it reads as a full-scale pixel, and the row after it reads within 2.2 mV
-(the CI run of section 6 at the four corners, extracted core). The row overexposed_output holds that output at 1.2 V or more.
+The column bench reads row 2 at full scale and lights rows 1 and 4 at
+twenty and five times the full-scale photocurrent (1.2 V on 74 fF over the
+39.55 us exposure of a frame) until the end of their rows, and it reads on
+into the first five rows of the next frame, where both pixels are dark. The
+full-scale row swings 1.226 to 1.230 V at its samples. The figures below
+come from the CI run of section 6 at the four corners, on the extracted
+core.
 
-Photocurrent flows between RST falling and the reset sample, so the
-effective exposure is 0.45 us shorter than the frame and the reset sample of
-a bright pixel is taken from a node that is already falling. Once that droop
-exceeds the margin between the clipped signal sample and full scale, the CDS
-output falls back toward black, as in any 3T pixel read signal-first. An
-anti-eclipse clamp is the first mode to add.
+Between resets a reset line rests at vab instead of 0 V. vab is the drop
+of a replica of ten reset devices on about 33 nA (bias.sp), so the reset
+gate sits at the edge of conduction at every corner, and an overexposed
+sense node falls only until its reset device carries the photocurrent from
+VRST. The lowest sense node of the frame is -43 to -80 mV, where the kit's
+n+ diode passes well under 0.1 % of the twenty-fold photocurrent, against
+-0.42 V on a forward-biased photodiode with the line at 0 V. A p+ strip on
+ground stands between the reset device's N+ and the n-well. The reset
+device leaks under 50 pA into a node at 0.15 V, the bottom of the range, and
+the nonlinearity row shows no trace of it. The pixels' well stays 8.8 to
+9.2 mV under AVDD through the frame, its usual leakage drop.
+
+Photocurrent flows between RST falling and the reset sample, so the reset
+sample of a bright pixel is taken from a node that is already falling, and
+at twenty times full scale it falls 0.27 V in those 0.45 us. An
+overexposed pixel's signal sample sits at the column's floor near 0 V, so
+without a clamp its CDS output falls back toward black once that droop
+exceeds the margin to full scale, as in any 3T pixel read signal-first. The
+eclipse clamp (eclipse_clamp.sp) is an NMOS follower on the column line,
+enabled from SHR closing until about 80 ns after SHR opens, whose gate is a
+replica of it on VRST at a fifth of its current density. While enabled it
+holds the column line, and so the reset sample, at least 0.13 to 0.15 V
+under VRST, and it lets go within the hold so that the loop, which it
+leaves saturated, has recovered before the next row. The overexposed rows
+read 1.249 to 1.289 V, at least full scale, and the rows next to them
+read within 0.41 % FS, the row after the twenty-fold one being the worst.
+Read again in the next frame, dark, the same pixels are within 0.01 % FS.
+While the column sits at VRST the clamp passes about 4 uA of the sink's
+current, which the loop takes from the follower.
+
+The plot below shows row 1, at twenty times full scale, from the tt run of
+the same CI run (``make plots``): the sense node held near -0.06 V through
+the signal phase, its droop after RST falls, the column line held on the
+clamp's floor at the reset sample, and the loop's recovery after the clamp
+lets go.
+
+.. image:: overexposed_row.png
 
 5.3 Sense node and supply ripple
 --------------------------------
@@ -743,7 +794,16 @@ level. The fit fails when a level's residual exceeds 30 % of its worst
 error, when either phase leaves more than 120 degrees unswept, or when a
 sense node falls under 0.1 V. Ripple on AVDD alone and on the row supply
 alone is run by ``make psrr-diagnostics`` into doc/rejection_diagnostics.log
-(45.6 to 48.4 dB and 39.4 to 40.2 dB at tt and ff_cold, extracted core).
+(45.6 to 48.4 dB and 39.4 to 40.2 dB at tt and ff_cold). That record comes
+from the previous core, with its 88 fF sense node and 2 ns reset falls, and
+has not been rerun on the drawn pixel.
+
+The drawn pixel's sense node is 74 fF, so both terms grew, and with 2 ns
+reset falls a single ``signoff sim`` run of the rejection bench at tt gave
+34.8 dB (held 0.48 mV, sampling 0.43 mV at the dark rows). Over the 60 ns
+fall that the row drivers must now give (section 2) the reset device's
+channel charge drains back to VRST, and the same run gave 38.8 dB (held
+0.30 mV, sampling 0.28 mV), as the CI run does at tt.
 
 The plot below shows the CDS error of the judged rows at tt, less the
 fitted held term, against the ripple phase at the signal sample, with each
@@ -766,7 +826,7 @@ At the other corners the same step leaves under 15 uV. These are
 transistor figures of the block run (extracted pixels and foot, schematic
 sample-and-hold) in ``signoff sim signoff/tsuru.toml model`` on commit
 aa0bf78. In the CI run of section 6, on the extracted core, the held error
-of that step is 412 uV at ss_hot and under 10 uV elsewhere (section 4.5). The gain bench reads
+of that step is 409 uV at ss_hot and under 10 uV elsewhere (section 4.5). The gain bench reads
 its dark row right after its brightest, so its gain at ss_hot (1.0002 in
 section 4) is about 0.03 % above the gain of a ramp whose reads step the
 outputs only down. The model carries the effect as HOLD_MEMORY above
@@ -784,38 +844,45 @@ tsuru.cpu_record`` adds them up per bench, prints each bench's CPU and wall
 time and sets the CPU time against the budgets below, which the CI log
 prints. A budget covers every corner, sample and planted fault.
 
-The run below is ``bash .ci/run`` in a clean clone of commit 251ab70 with an
-empty HOME, which ended SIGNOFF PASS for both configurations in 26 minutes
-(1,566 s) on 8 cores, with 10,246 s of user and system time for the whole
-run. The unit tests (121 s) ran beside the sign-off. Wall time per bench is
-the sum over its runs, each of which shared the machine with the others.
+The run below is ``bash .ci/run`` in a clean clone of commit fd54d01, with
+a copy of the shared folder beside it and an empty HOME, which ended SIGNOFF
+PASS for both configurations in 28 minutes (1,700 s) on 8 cores, with
+12,007 s of user and system time for the whole run. The unit tests (185 s)
+ran beside the sign-off. Wall time per bench is the sum over its runs, each
+of which shared the machine with the others. The budgets are the plan's
+lines, and crosstalk has no bench yet.
 
 ==============================  ========  ========  ========  =======================
 Bench                           Budget    CPU (s)   Wall (s)  Runs
 ==============================  ========  ========  ========  =======================
-rejection (psrr)                3600      1790      1455      4, two ngspice each
-gain and offset                 2800      4127      4811      80
-model                           1200      933       911       4, two ngspice each
-column                          1200      824       926       4
-ramp, settle, stress            2000      1944      2346      4, 4 and 5
-noise, loops, supply, vboot     200       66        112       20
-faults, core, flow, sequencer   1000      299       284       16
-all benches                     12000     9983
+rejection (psrr)                2200      1854      1461      4, two ngspice each
+gain and offset                 2800      4684      4769      80
+model                           1200      1021      937       4, two ngspice each
+column                          1600      1356      1442      4
+ramp, settle, stress            2400      2349      2713      4, 4 and 5
+crosstalk                       500       0         0         none yet
+noise, loops, supply, vboot     300       85        147       20
+faults, core, flow, sequencer   1000      358       331       13
+all benches                     12000     11706
 ==============================  ========  ========  ========  =======================
 
-The gain bench outgrows its share by 1,327 s, while rejection uses half of
-its share, so the whole stays within the 12,000 s that 30 minutes on 8
-cores allows. Each gain sample took 47 to 57 s of CPU and 50 to 85 s of wall
-time with every core busy. Its settled start saved less than planned, because the run needs a
-leading dark row to fill both sampling capacitors (doc/design_failures.rst
-section 8).
+The gain bench outgrows its share by 1,884 s, while the other lines leave
+2,177 s unused (500 s of them crosstalk's), so the whole stays within the
+12,000 s ceiling. Each gain sample took 53 to 71 s of CPU and up to 83
+s of wall time with every core busy. Its settled start saved less than
+planned, because the run needs a leading dark row to fill both sampling
+capacitors (doc/design_failures.rst section 8).
 
-Three clean-clone runs were made while the benches took this form. On
-commit d54e0ac CI took 27 minutes (10,080 s of bench CPU). On commit
-23c1821, which only added the wall time to the record, it took 31 minutes
-(10,508 s), with the ramp and column runs longest and the unit tests still
-run first. Commit 251ab70 raised the ramp and column step ceilings and ran
-the unit tests beside the sign-off, and took the 26 minutes above.
+Two clean-clone runs were made on the drawn pixel. On commit 80b6713, with
+ngspice's default solver, CI took 31 minutes (1,882 s) and 12,397 s of bench
+CPU, over the ceiling, and the model's block run at ss_cold stopped on its
+operating point (doc/design_failures.rst 9.6), so that run ended SIGNOFF
+FAIL on the two model rows and every other row passed. Commit f18d378 gave
+the transient benches KLU (section 6.2) and the block run rshunt, and the
+run above followed. The drawn pixel's three extra cells (the feedback copy
+and two dummies), its photodiodes in the extraction and the eclipse clamp
+made each transient step about a fifth dearer than on the previous core,
+where the same run took 26 minutes and 9,983 s.
 
 6.1 Settled starts and step ceilings
 ------------------------------------
@@ -867,3 +934,19 @@ The rejection bench's 10 ns step ceiling was compared with 2 ns in the same
 way on its new deck, and the judged figure moved by at most 0.047 dB
 (doc/rejection_tolerance.log). A reltol of 1e-3 was tried on both benches
 and not taken (doc/design_failures.rst 8.4 and the same log).
+
+6.2 Solver
+----------
+
+The transient benches of the column rig and the model's block run use KLU
+(``.options klu``). One gain sample at tt took 58 s instead of 64 s with the
+same levels to 1 uV at every sample instant, and a shortened settle run 43 s
+instead of 58 s. The noise bench keeps the default solver, because KLU
+breaks .noise. The two clean-clone runs of section 6 differ in little
+else, so all 510 printed figures of both were compared. The judged figures
+moved by at most 0.047 dB (rejection at ff_cold) and otherwise by under
+0.01 % of their value. The figures that moved more come from the other
+changes of that commit: the model's fitted droop (rshunt in its block run)
+and the printed dark-to-bright reset step, whose release instant moved
+from 30 to 20 ns into the reset line's fall (now -0.70 to 0.19 mV, against
+a resolution of about 0.9 mV for each 10 ns of that instant).

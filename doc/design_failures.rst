@@ -494,7 +494,7 @@ still extracts it as the kit's dantenna with the drawn width and length.
 9.2 Sense node short of 88 fF
 -----------------------------
 
-The 10 um pixel holds its sense capacitor in the band beside the
+The 10 um pixel holds its sense capacitor in the band above the
 photodiode, off the input gate, where 8.54 by 3.8 um fit (about 53 fF, not
 60 fF). The sense node measured 74 fF at mid-range in the extracted core
 (slope of the lit rows of the column bench at tt) against 88 fF before, and
@@ -512,4 +512,36 @@ to 0 V, under the buffers' range, before the loop recovered. That row, a
 full-scale one, read 11.8 mV low at tt (column bench on the previous core).
 The clamp now lets go about 80 ns after the reset sample, a delay of a
 current-limited discharge, so the loop has recovered before the next row,
-and the same row reads 5.2 mV off.
+and the same row read 5.2 mV off on the previous core. On the drawn pixel
+its floor was then lowered from about 1.31 to 1.27 V at tt (replica fed
+1 uA, not 2 uA), because the loop, sharing the sink with the clamp's
+current, lagged that bright row's droop after release by a few millivolts
+more. The row now reads within 0.32 % FS at tt.
+
+9.4 Rejection with the drawn pixel
+----------------------------------
+
+With the drawn pixel's 74 fF and 2 ns reset falls a single run of the
+rejection bench at tt gave 34.8 dB, under the specification's 36 dB (held
+term 0.48 mV, sampling term 0.43 mV at the dark rows). The reset lines now
+fall in 60 ns, a requirement on the sensor's row drivers that every bench
+applies, and the same run gave 38.8 dB.
+
+9.5 Dummy pixels at zero bias during power-up
+---------------------------------------------
+
+The dummies' reset gates are tied to AVDD, so during a bench's supply ramp
+their sense nodes sit near zero bias, where the kit's n+ diode stalls the
+transient on its transit-time charge. A settle run crawled at 0.44 us for
+over 15 minutes. Every transient bench now sets that charge to zero, as the
+column bench already did.
+
+9.6 Operating points on the drawn core
+--------------------------------------
+
+On the drawn core the noise bench's operating point at tt and 105 C failed
+gmin and source stepping (ngspice named a node between two rhigh segments
+of the bias) and fell back to a transient one, and the model's block run at
+ss_cold ended its first point in NaN and stopped. The cause was not traced
+further. Both decks now set rshunt to 1 TOhm, as the column rig does, and
+both points converge.

@@ -96,7 +96,7 @@ The table below lists the findings of the first review.
    * - R12
      - noted
      - a pixel far beyond full scale folds back toward black
-     - stated in the datasheet; an anti-eclipse clamp comes first once the specification stands
+     - stated in the datasheet; an anti-eclipse clamp comes first once the specification stands (added, section 7)
      - column bench row at five times full scale; model ramp to twenty full scales (make model-ramp, doc/model_ramp.log)
      - five times full scale reads 1.256 to 1.278 V on the transistors; the model at tt falls back under full scale at 15.4 full scales of a 40 us frame
 
@@ -381,7 +381,7 @@ The findings L1 to L4 of the review of the signed-off column, N5 of the
 review of the next phase and R12 of the first review were closed with the
 pixel drawn at its 10 um pitch. Unless a result says otherwise it comes from
 the clean-clone CI run that section 6 of the datasheet names (commit
-@CI_COMMIT@), on the drawn core's extraction with the sample-and-hold as its
+fd54d01), on the drawn core's extraction with the sample-and-hold as its
 schematic.
 
 .. list-table::
@@ -399,7 +399,7 @@ schematic.
      - the feedback half (XMfb, XMfbsel) lay bare in the foot, while the pixel input sat under TopMetal1, Metal5 and the MIM's edge, at another distance to its well's edge, with no dummies
      - the feedback half is a copy of the pixel cell at the foot of the column (sense node on fb, select and reset on ground, drain on the mirror node), with pixel 0 on one side and a dummy pixel on the other; the MIM lies off every input gate
      - ``make halves`` on the core's and the array's extraction (datasheet section 4.2); gain bench offset at every corner
-     - the copy's gate net carries 3.848 fF of wiring against 3.825 and 3.823 fF on pixels 0 and 7, each coupling within 0.003 fF but the row lines of the cell below; offset sigma @OFFSET@ over 20 samples
+     - the copy's gate net carries 3.848 fF of wiring against 3.825 and 3.823 fF on pixels 0 and 7, each coupling within 0.003 fF but the row lines of the cell below; offset sigma 0.88 to 0.98 mV (limit 1.5 mV) over 20 samples
    * - L2
      - serious
      - the pixel did not tile (rst and sel short of the cell, stubs outside the pitch, Metal5 over the photodiode's place, no photodiode drawn, no fill factor)
@@ -411,22 +411,22 @@ schematic.
      - a sense node at five times full scale fell to -0.42 V and forward-biased the reset N+ 0.62 um from the n-well on vwell
      - anti-blooming: the reset lines rest at vab, a replica of the reset device's threshold from the bias, so the reset device carries the photocurrent; a p+ strip on ground stands between the reset N+ and the n-well
      - column bench rows at five and twenty times full scale at every corner (overexposed_sense_floor, overexposed_well, overexposed_neighbours, overexposed_next_frame)
-     - lowest sense node @FLOOR@; well gap @WELL@; neighbours @NEIGH@; the next frame's same pixels @NEXT@
+     - lowest sense node -43 to -80 mV (row at -200 mV); well gap 8.8 to 9.2 mV (row at 15 mV); neighbours within 0.27 to 0.41 % FS (row at 1.5 %); the next frame's same pixels within 0.002 to 0.008 % FS
    * - L4
      - minor
      - extracted resistor bodies leave floating nets
-     - none needed; the noise bench now sets rshunt, because the dummies' inner nodes behind an open select have no DC path either
+     - none needed; on the drawn core the noise bench's and the model block run's operating points converge only with rshunt at 1 TOhm, now set in both decks (design failures 9.6)
      - noise bench at every corner
-     - noise @NOISE@
+     - noise 352 to 385 uV rms
    * - N5
      - serious
      - dummy pixels with no row driver would float on their photodiodes to zero bias
-     - dummy reset and select lines tied to AVDD in the layout and in spice/core.sp, so their sense nodes sit at VRST; every transient bench sets the photodiodes' transit-time charge to zero, because a dummy's node sits near zero bias until AVDD lifts its reset gate and stalled the step there
+     - dummy reset and select lines tied to AVDD in the layout and in spice/core.sp, so their sense nodes sit at VRST once AVDD is up; every transient bench sets the photodiodes' transit-time charge to zero, because during a supply ramp a dummy's node sits near zero bias and stalled the step there (design failures 9.5)
      - LVS of the core; every transient bench
      - matched; no bench stalls
    * - R12
      - noted
      - a pixel far beyond full scale folded back toward black
-     - anti-eclipse: a follower clamp on the column line, enabled from SHR closing until 80 ns after it opens, holds the reset sample 0.13 to 0.15 V under VRST; the model follows both clamps
+     - anti-eclipse: a follower clamp on the column line, enabled from SHR closing until 80 ns after it opens, holds the reset sample 0.13 to 0.15 V under VRST; the model follows both clamps; a row released by it read 11.8 mV off until the clamp let go within the hold (design failures 9.3)
      - column bench rows (overexposed_output); model ramp to twenty full scales (make model-ramp, doc/model_ramp.log)
-     - @CDS@ at five and twenty times full scale on the transistors; the model reads at least full scale from 1.05 to 20 full scales
+     - 1.249 to 1.289 V at five and twenty times full scale on the transistors; the model at its default parameters reads at least full scale from 1.1 to 20 full scales (doc/model_ramp.log)

@@ -4,58 +4,59 @@
 
 `timescale 1ns / 1ps
 
-// Parameter defaults are the block-run fit at tt
+// Parameter defaults are the block-run fit at tt of a clean-clone CI run
+// (commit 80b6713), written from its fit.svh
 module column_model #(
     parameter real STEP_NS         = 2.0,
 
     // Pixel
     parameter real VRST            = 1.40,
-    parameter real RESET_DROP      = 0.0085621,
+    parameter real RESET_DROP      = 0.006955329,
     parameter real RESET_TAU_NS    = 5.0,
     parameter real SENSE_CAP       = 74.3e-15,
 
     // Reset device with its line low at vab, BLOOM_CURRENT exp(-v / BLOOM_SLOPE)
     // from VRST into a sense node at v
-    parameter real BLOOM_CURRENT   = 5.076585e-09,
-    parameter real BLOOM_SLOPE     = 0.02700331,
+    parameter real BLOOM_CURRENT   = 5.03046e-09,
+    parameter real BLOOM_SLOPE     = 0.02683202,
 
     // Column foot, col = FOOT_0 + FOOT_1 v + FOOT_2 v^2 of the selected sense node
-    parameter real FOOT_0          = -1.126105e-05,
-    parameter real FOOT_1          = 0.9998519,
-    parameter real FOOT_2          = 4.188996e-05,
-    parameter real FOOT_TAU_NS     = 34.60819,
-    parameter real FOOT_RISE       = 5.216765,
-    parameter real FOOT_FALL       = 6.015457,
+    parameter real FOOT_0          = -8.644467e-06,
+    parameter real FOOT_1          = 0.9998422,
+    parameter real FOOT_2          = 4.465391e-05,
+    parameter real FOOT_TAU_NS     = 32.25466,
+    parameter real FOOT_RISE       = 5.20493,
+    parameter real FOOT_FALL       = 5.893756,
     parameter real COL_OPEN        = 1.9,
-    parameter real COL_FLOOR       = -1.435745e-05,
+    parameter real COL_FLOOR       = -1.438785e-05,
 
     // Anti-eclipse clamp, enabled with the reset channel's switch and held
     // ECLIPSE_HOLD_NS after it opens
-    parameter real ECLIPSE_FLOOR   = 1.318005,
-    parameter real ECLIPSE_HOLD_NS = 81.92269,
+    parameter real ECLIPSE_FLOOR   = 1.278792,
+    parameter real ECLIPSE_HOLD_NS = 81.96985,
 
     // Switch and sampling capacitor
-    parameter real APERTURE_NS     = 1.935222,
-    parameter real SWITCH_TAU_NS   = 6.225728,
+    parameter real APERTURE_NS     = 1.93514,
+    parameter real SWITCH_TAU_NS   = 6.019724,
     parameter real SHARE           = 1.0 / 3.0,
-    parameter real PEDESTAL_0      = -0.001840142,
-    parameter real PEDESTAL_1      = 5.900845e-05,
-    parameter real PEDESTAL_2      = -6.010873e-05,
+    parameter real PEDESTAL_0      = -0.00183522,
+    parameter real PEDESTAL_1      = 5.483198e-05,
+    parameter real PEDESTAL_2      = -5.883315e-05,
 
     // Held-sample error per volt of upward step beyond the knee, which the
     // buffer is still settling from when the switch opens
-    parameter real HOLD_MEMORY     = 3.669154e-05,
-    parameter real MEMORY_KNEE     = 0.985,
-    parameter real FEEDTHROUGH     = -1.195298e-05,
-    parameter real DROOP_0         = -2.523186e-07,
-    parameter real DROOP_1         = -1.635584e-07,
+    parameter real HOLD_MEMORY     = 2.628475e-05,
+    parameter real MEMORY_KNEE     = 0.885,
+    parameter real FEEDTHROUGH     = -1.103704e-05,
+    parameter real DROOP_0         = -8.049166e-08,
+    parameter real DROOP_1         = -2.531962e-07,
 
     // Buffer, out = BUFFER_0 + BUFFER_1 v + BUFFER_2 v^2 of the held sample
-    parameter real BUFFER_0        = -1.36441e-05,
-    parameter real BUFFER_1        = 0.9999854,
-    parameter real BUFFER_2        = 6.574743e-06,
-    parameter real BUFFER_TAU_NS   = 30.87727,
-    parameter real BUFFER_SLEW     = 2.239215
+    parameter real BUFFER_0        = -2.314611e-06,
+    parameter real BUFFER_1        = 0.99997,
+    parameter real BUFFER_2        = 1.183621e-05,
+    parameter real BUFFER_TAU_NS   = 29.91323,
+    parameter real BUFFER_SLEW     = 2.239624
 ) (
     input  logic [15:0] sel_line,
     input  logic [15:0] rst_line,

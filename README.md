@@ -33,43 +33,49 @@ OUTS.
 ## Results
 
 The table below lists the worst corner of the whole `signoff run` of both
-configurations that `.ci/run` made in a clean clone of commit 251ab70, with
-the drawn core (sixteen pixels, column foot and bias) simulated as one
-extraction, capacitance only with its routing, and the sample-and-hold as
-its schematic, at tt, ss_hot, ss_cold and ff_cold. Gain and offset come
-from 20 mismatch samples at each corner, and the model row from the
-real-number model against the same transistor run. Both configurations
-ended SIGNOFF PASS, with all four planted faults caught. The last
-clean-clone run took 26 minutes on 8 cores (commit 251ab70, 1,566 s, 10,246
-s of user and system time), within the 30 minutes that CI aims at.
+configurations that `.ci/run` made in a clean clone of commit fd54d01, with
+the drawn core (sixteen pixels between dummies, the feedback copy, column
+foot and bias) simulated as one extraction, capacitance only with its
+routing, and the sample-and-hold and the eclipse clamp as their schematics,
+at tt, ss_hot, ss_cold and ff_cold. Gain and offset come from 20 mismatch
+samples at each corner, and the model row from the real-number model
+against the same transistor run. Both configurations ended SIGNOFF PASS,
+with all four planted faults caught. That run took 28 minutes on 8 cores
+(1,700 s, 12,007 s of user and system time for the whole run).
 `doc/datasheet.rst` has each corner, the CPU time of each bench against its
-budget, the schematic and the model.
+budget, the layout and the model.
 
 | Figure (row) | Limit | Result, worst corner | Netlist | Met |
 |---|---|---|---|---|
-| 16-row frame error at tt (frame_typical) | 1.5 % FS | 0.22 % FS | extracted core | yes |
-| 16-row frame error, every corner (frame) | 3.0 % FS | 0.29 % FS at ss_hot | extracted core | yes |
-| Column power at tt (power) | 400 uW | 313 uW (the four corners: 275 to 360 uW) | extracted core | yes |
-| Nonlinearity, 1.25 V ramp (nonlinearity) | 1.0 % FS | 0.0035 % FS at ss_cold | extracted core | yes |
-| Signal sample settling to 0.1 % (settling_signal) | 1.0 us | 0.68 us at ss_hot | extracted core | yes |
-| Reset sample settling to 0.1 % (settling_reset) | 1.0 us | 0.63 us at ss_hot | extracted core | yes |
-| Column gain, mean +/- 3 sigma, 20 samples (gain) | 0.98 to 1.01 | 0.9972 to 1.0026 | extracted core | yes |
-| Residual offset sigma, 20 samples (offset) | 1.5 mV | 0.798 mV at tt | extracted core | yes |
-| Ripple on AVDD and row supply, worst level and phases (rejection) | 36 dB | 39.30 dB at tt, dark rows | extracted core | yes |
-| Input-referred noise estimate at 105 C (noise) | 450 uV rms | 389 uV rms at ff_cold | extracted core, real channel | yes |
-| Largest device pair voltage held 1 ns (switch_stress) | 3.6 V | 3.5999 V at ff_cold (AVDD itself) | extracted core | yes |
-| Column loop phase and gain margin | 45 deg, 10 dB | 78.7 deg, 14.8 dB | extracted core | yes |
+| 16-row frame error at tt (frame_typical) | 1.5 % FS | 0.32 % FS | extracted core, schematic S/H | yes |
+| 16-row frame error, every corner (frame) | 3.0 % FS | 0.41 % FS at ss_hot | extracted core, schematic S/H | yes |
+| Column power at tt (power) | 400 uW | 317 uW (the four corners: 278 to 365 uW) | extracted core, schematic S/H | yes |
+| Nonlinearity, 1.25 V ramp (nonlinearity) | 1.0 % FS | 0.0051 % FS at ss_cold | extracted core, schematic S/H | yes |
+| Signal sample settling to 0.1 % (settling_signal) | 1.0 us | 0.67 us at ss_hot | extracted core, schematic S/H | yes |
+| Reset sample settling to 0.1 % (settling_reset) | 1.0 us | 0.66 us at tt | extracted core, schematic S/H | yes |
+| Column gain, mean +/- 3 sigma, 20 samples (gain) | 0.98 to 1.01 | 0.9971 to 1.0029 | extracted core, schematic S/H | yes |
+| Residual offset sigma, 20 samples (offset) | 1.5 mV | 0.98 mV at ss_hot | extracted core, schematic S/H | yes |
+| Ripple on AVDD and row supply, worst level and phases (rejection) | 36 dB | 38.47 dB at ff_cold, dark rows | extracted core, schematic S/H | yes |
+| Input-referred noise estimate at 105 C (noise) | 450 uV rms | 385 uV rms at ff_cold | extracted core, schematic S/H | yes |
+| Largest device pair voltage held 1 ns (switch_stress) | 3.6 V | 3.5999 V at ff_cold (AVDD itself) | schematic S/H on the extracted core | yes |
+| Column loop phase and gain margin | 45 deg, 10 dB | 79.2 deg, 15.5 dB | extracted core, loop bench | yes |
 | Buffer loop phase and gain margin | 45 deg, 10 dB | 56.2 deg, 30.0 dB | schematic buffer | yes |
-| Model against transistors on column gain (model_gain) | 0.2 % | 0.0065 % at ss_hot | model and extracted core | yes |
+| Model against transistors on column gain (model_gain) | 0.2 % | 0.0029 % at ss_hot | model, extracted core, schematic S/H | yes |
+| Overexposed rows at 5 and 20 x full scale read at least full scale | 1200 mV | 1249 mV at ss_hot | extracted core, schematic S/H | yes |
+| Lowest sense node with 20 x full scale (anti-blooming) | -200 mV | -80 mV at ss_hot | extracted core | yes |
+| Rows next to the overexposed ones, and the same pixels in the next frame | 1.5 % FS | 0.41 % FS, 0.008 % FS at ss_hot | extracted core, schematic S/H | yes |
 | Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL | yes |
 | Sequencer setup and hold slack, both corners, 20 MHz, 5 % derate | 0 ns | 39.12 ns, 0.178 ns | routed sequencer | yes |
 | Sequencer routing violations | 0 | 0 | routed sequencer | yes |
-| Drawn core: DRC, LVS, loop margin on the extracted core | clean, matched, 45 deg | clean, matched, 78.7 deg | drawn core | yes |
+| Drawn cells: pixel, 16 by 3 pixel array, foot, bias, core | DRC clean, LVS matched | clean, matched | drawn layout | yes |
 
-The stretch rows are missed: settling 0.68 us against 0.5 us and rejection
-39.3 dB against 46 dB. The signoff/pending list is empty. CI's CPU budget
-per bench and the comparisons behind the settled starts of the gain and
-rejection benches are in section 6 of the datasheet.
+The pixel is 10 by 10 um with a 28.4 um2 photodiode, a fill factor of
+28.4 % against the 30 % of the 0.35 um original's 7 um pixel. The stretch
+rows are missed: settling 0.67 us against 0.5 us and rejection 38.5 dB
+against 46 dB. The reset lines must fall in 60 to 70 ns and rest at the
+column's vab output (datasheet section 2). The signoff/pending list is empty. CI's CPU per bench and the
+comparisons behind the benches' solver, starts and step ceilings are in
+section 6 of the datasheet.
 
 An open item, with its reason, goes into `signoff/pending`, which CI
 prints.
