@@ -342,7 +342,10 @@ the copy's cdrain bus stops short, pixel 0's drain bus leaves on Metal5 and
 drops on Metal4 to the cdrain track beside the column. Both dummies have
 reset and select on avdd, which holds their sense nodes at VRST with the
 select off, and the foot dummy's drain is on the mirror bus with the copy's.
-The copy and pixels 0 and 15 thus have a pixel cell on each side. The rows
+The copy and pixels 0 and 15 thus have a pixel cell above and below. The
+core's column has no pixels to its left and right, because 36 more dummy
+pixels in every bench's extraction would cost more CPU than the budget
+leaves; the array's middle pixel below shows what side neighbours add. The rows
 of the dummies are strapped to avdd and those of the copy to gnd on Metal4
 at the column's left. The foot (col_amp) and the bias stand beside the
 column's foot over a channel with a Metal3 track for each of the 15 nets
