@@ -25,7 +25,7 @@ rests at vab, a replica of the reset device's threshold that the bias
 makes, so an overexposed sense node is held by its own reset device near
 -0.06 V instead of forward-biasing its junctions (anti-blooming). Through
 the reset phase a follower clamp on the column line keeps the reset sample
-from falling more than 0.13 to 0.15 V under VRST, so a pixel that
+from falling more than 0.11 to 0.14 V under VRST, so a pixel that
 discharges before its reset sample still reads full scale instead of black
 (anti-eclipse).
 
@@ -757,7 +757,7 @@ exceeds the margin to full scale, as in any 3T pixel read signal-first. The
 eclipse clamp (eclipse_clamp.sp) is an NMOS follower on the column line,
 enabled from SHR closing until about 80 ns after SHR opens, whose gate is a
 replica of it on VRST at a fifth of its current density. While enabled it
-holds the column line, and so the reset sample, at least 0.13 to 0.15 V
+holds the column line, and so the reset sample, no lower than 0.11 to 0.14 V
 under VRST, and it lets go within the hold so that the loop, which it
 leaves saturated, has recovered before the next row. The overexposed rows
 read 1.249 to 1.289 V, at least full scale, and the rows next to them

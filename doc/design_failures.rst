@@ -513,7 +513,7 @@ full-scale one, read 11.8 mV low at tt (column bench on the previous core).
 The clamp now lets go about 80 ns after the reset sample, a delay of a
 current-limited discharge, so the loop has recovered before the next row,
 and the same row read 5.2 mV off on the previous core. On the drawn pixel
-its floor was then lowered from about 1.31 to 1.27 V at tt (replica fed
+its floor was then lowered from about 1.31 to 1.28 V at tt (replica fed
 1 uA, not 2 uA), because the loop, sharing the sink with the clamp's
 current, lagged that bright row's droop after release by a few millivolts
 more. The row now reads within 0.32 % FS at tt.

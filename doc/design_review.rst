@@ -427,6 +427,6 @@ schematic.
    * - R12
      - noted
      - a pixel far beyond full scale folded back toward black
-     - anti-eclipse: a follower clamp on the column line, enabled from SHR closing until 80 ns after it opens, holds the reset sample 0.13 to 0.15 V under VRST; the model follows both clamps; a row released by it read 11.8 mV off until the clamp let go within the hold (design failures 9.3)
+     - anti-eclipse: a follower clamp on the column line, enabled from SHR closing until 80 ns after it opens, holds the reset sample no lower than 0.11 to 0.14 V under VRST; the model follows both clamps; while the clamp held until the next SHS, the row after a clamped one read 11.8 mV off (design failures 9.3)
      - column bench rows (overexposed_output); model ramp to twenty full scales (make model-ramp, doc/model_ramp.log)
      - 1.249 to 1.289 V at five and twenty times full scale on the transistors; the model at its default parameters reads at least full scale from 1.1 to 20 full scales (doc/model_ramp.log)

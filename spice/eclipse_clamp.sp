@@ -7,7 +7,7 @@
 * floor reference, a replica of the clamp referred to VRST
 * The clamp carries the 20 uA sink at five times the replica's current
 * density, so the reset sample of a pixel that discharges before it stays
-* 0.13 to 0.15 V under VRST over corners.
+* 0.11 to 0.14 V under VRST over corners (block runs of the model bench).
 XMfs    floor  vbp    avdd   avdd sg13_hv_pmos w=2u   l=2u   as=0.8p  ad=0.8p  ps=4.8u pd=4.8u ; 1 uA, half the vbp unit
 XMfd    floor  floor  vrst   gnd  sg13_hv_nmos w=2u   l=1u   as=0.8p  ad=0.8p  ps=4.8u pd=4.8u ; a quarter of the clamp
 
@@ -36,6 +36,6 @@ XMoff   gate   enb    gnd    gnd  sg13_hv_nmos w=0.3u l=0.6u as=0.12p ad=0.12p p
 * while the column sits at VRST, which the loop takes from the follower. A
 * higher floor took more, and the loop then lagged a bright pixel's droop
 * after release by a few millivolts more.
-XMclamp avdd   gate   col    gnd  sg13_hv_nmos w=8u   l=1u   as=3.2p  ad=3.2p  ps=16.8u pd=16.8u ; 20 uA 0.13 to 0.15 V under VRST
+XMclamp avdd   gate   col    gnd  sg13_hv_nmos w=8u   l=1u   as=3.2p  ad=3.2p  ps=16.8u pd=16.8u ; 20 uA 0.11 to 0.14 V under VRST
 
 .ends eclipse_clamp
