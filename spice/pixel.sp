@@ -18,6 +18,8 @@ XMsel shared sel   ctail  nwell sg13_hv_pmos w=6u   l=0.5u ng=1 as=2.4p  ad=1.5p
 XMin  cdrain sense shared nwell sg13_hv_pmos w=3u   l=0.5u ng=1 as=0.75p ad=1.2p  ps=3.5u  pd=6.8u ; gm/ID near 7.5 at 6 uA
 
 * reset to VRST, gate driven to avdd
+* Between resets the gate rests at vab, the edge of conduction, so an
+* overexposed node is held near 0 V by this device's current from VRST.
 XMrst sense  rst   vrst   gnd   sg13_hv_nmos w=0.3u l=0.6u ng=1 as=0.12p ad=0.12p ps=1.4u  pd=1.4u ; least channel charge at the length rated for avdd on the gate
 
 * sense capacitor
