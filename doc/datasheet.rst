@@ -77,7 +77,9 @@ device carries its photocurrent from VRST. Their fall from AVDD to vab takes
 60 to 70 ns, because over a slow fall the reset device's channel charge
 drains back to VRST and less of the row supply's ripple is left on the
 sense node. A 2 ns fall gave 34.8 dB of rejection at tt on the drawn pixel
-against 38.8 dB with 60 ns (single runs of the psrr bench), and 70 ns plus
+against 38.8 dB with 60 ns (single ``signoff sim`` runs of the psrr bench
+on commit e7609ec and on the tree that became 37adf7f, section 5.3), and
+70 ns plus
 80 ns still fits before SHR opens in a row half as long. Every bench drives
 the reset lines with the 60 ns fall, the fastest that the requirement
 allows, and with the row supply's full ripple on their high level.
@@ -802,10 +804,12 @@ from the previous core, with its 88 fF sense node and 2 ns reset falls, and
 has not been rerun on the drawn pixel.
 
 The drawn pixel's sense node is 74 fF, so both terms grew, and with 2 ns
-reset falls a single ``signoff sim`` run of the rejection bench at tt gave
-34.8 dB (held 0.48 mV, sampling 0.43 mV at the dark rows). Over the 60 ns
-fall that the row drivers must now give (section 2) the reset device's
-channel charge drains back to VRST, and the same run gave 38.8 dB (held
+reset falls a single ``signoff sim`` run of the rejection bench at tt on
+commit e7609ec gave 34.8 dB (held 0.48 mV, sampling 0.43 mV at the dark
+rows, extracted core, schematic sample-and-hold, with the eclipse clamp's
+replica then fed 2 uA). Over the 60 ns fall that the row drivers must now
+give (section 2) the reset device's channel charge drains back to VRST, and
+the same run on the tree that became commit 37adf7f gave 38.8 dB (held
 0.30 mV, sampling 0.28 mV), as the CI run does at tt.
 
 The plot below shows the CDS error of the judged rows at tt, less the

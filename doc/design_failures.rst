@@ -545,3 +545,16 @@ of the bias) and fell back to a transient one, and the model's block run at
 ss_cold ended its first point in NaN and stopped. The cause was not traced
 further. Both decks now set rshunt to 1 TOhm, as the column rig does, and
 both points converge.
+
+9.7 Reset level read at the start of a slow fall
+------------------------------------------------
+
+The column bench's printed step between the reset levels after bright and
+after dark rows read 1.39 mV at tt once the reset lines fell in 60 ns,
+against 0.15 mV before. The measurement extrapolated each lit node's droop
+back to the start of the fall, while the reset device lets go some 20 ns
+later, so the brightest rows gained the droop of those nanoseconds. The
+level is now taken 20 ns into the fall (-0.70 to 0.19 mV over the four
+corners in the CI run), and each 10 ns of error in that instant is worth
+about 0.9 mV on the brightest row.
+
