@@ -71,7 +71,8 @@ gnd                           supply     ground
 ============================  =========  ==========================================
 
 The row drivers belong to the sensor, and two requirements hold for the
-reset lines. Their low level is vab (0.47 to 0.66 V over corners, buffered
+reset lines. Their low level is vab (0.34 to 0.66 V from fast and hot to
+slow and cold in a DC run of the replica alone on the schematic, buffered
 by the sensor at no load on the pin), so that an overexposed pixel's reset
 device carries its photocurrent from VRST. Their fall from AVDD to vab takes
 60 to 70 ns, because over a slow fall the reset device's channel charge
