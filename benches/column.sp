@@ -24,21 +24,26 @@ Tsuru column: supply ramp, then one 16-row frame
 * which the anti-eclipse clamp catches. The frame reads on into the next
 * frame's first five rows, where both pixels are dark.
 
-* Row 2 reads at full scale. Its light fades out near 0.14 V on its node, so
-* the swing reaches 1.2 V whatever the corner's sense capacitance.
+* Rows 2 and 5 are dark, read right after an overexposed row, whose held
+* signal sample lies at the column's floor. Row 11 is dark after the
+* full-scale row 10 and is their reference.
+
+* Rows 3 and 10 read at full scale. Their light fades out near 0.14 V on
+* the node, so the swing reaches 1.2 V whatever the corner's sense
+* capacitance.
 
 Bphoto0  sense0  gnd i=(time < 17.525u ? 5.7445n : 0)
 Bphoto1  sense1  gnd i=(time < 20.025u ? 45.08n : 0)
-Bphoto2  sense2  gnd i=(time < 22.525u ? 6.75n : 0) * 0.5 * (1 + tanh((v(sense2) - 0.14) / 0.01))
-Bphoto3  sense3  gnd i=(time < 25.025u ? 0.4843n : 0)
+Bphoto2  sense2  gnd i=0
+Bphoto3  sense3  gnd i=(time < 25.025u ? 6.75n : 0) * 0.5 * (1 + tanh((v(sense3) - 0.14) / 0.01))
 Bphoto4  sense4  gnd i=(time < 27.525u ? 11.27n : 0)
-Bphoto5  sense5  gnd i=(time < 30.025u ? 0.7681n : 0)
+Bphoto5  sense5  gnd i=0
 Bphoto6  sense6  gnd i=(time < 32.525u ? 1.6265n : 0)
 Bphoto7  sense7  gnd i=(time < 35.025u ? 0.9583n : 0)
 Bphoto8  sense8  gnd i=(time < 37.525u ? 1.1765n : 0)
 Bphoto9  sense9  gnd i=(time < 40.025u ? 1.0015n : 0)
-Bphoto10 sense10 gnd i=(time < 42.525u ? 1.6103n : 0)
-Bphoto11 sense11 gnd i=(time < 45.025u ? 0.1590n : 0)
+Bphoto10 sense10 gnd i=(time < 42.525u ? 3.2n : 0) * 0.5 * (1 + tanh((v(sense10) - 0.14) / 0.01))
+Bphoto11 sense11 gnd i=0
 Bphoto12 sense12 gnd i=(time < 47.525u ? 1.5680n : 0)
 Bphoto13 sense13 gnd i=(time < 50.025u ? 0.2822n : 0)
 Bphoto14 sense14 gnd i=(time < 52.525u ? 1.0682n : 0)

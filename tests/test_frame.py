@@ -253,3 +253,37 @@ def test_reset_level_extrapolated_to_the_release():
     # a release taken 20 ns early reads the droop of those 20 ns as level
     early = frame.reset_levels(time, [sense], results, release_before=0.45e-6)[0]
     assert early == pytest.approx(1.395 - slope * 20e-9, abs=1e-6)
+
+
+def swung(*pairs):
+    return [{"row": k, "swing": s, "error": e} for k, (s, e) in enumerate(pairs)]
+
+
+def test_dark_after_overexposed_against_its_reference():
+    # rows 2 and 5 follow overexposed rows 1 and 4; row 7 follows bright row 6
+    rows = swung((0.9, 0.0), (1.2, 0.08), (0.02, 0.0062), (1.23, 0.004), (1.3, -0.02),
+                 (0.03, 0.0011), (1.25, 0.0016), (0.05, 0.0002))
+    assert frame.dark_after_error_pct(rows, [2, 5], 7, [1, 4]) == pytest.approx(0.5)
+    assert frame.dark_after_error_pct(rows, [5, 2], 7, [4, 1]) == pytest.approx(0.5)
+    rows[2]["error"], rows[5]["error"] = 0.0011, 0.0062
+    assert frame.dark_after_error_pct(rows, [2, 5], 7, [1, 4]) == pytest.approx(0.5)
+    # a low read counts as much as a high one
+    rows[5]["error"] = -0.0058
+    assert frame.dark_after_error_pct(rows, [2, 5], 7, [1, 4]) == pytest.approx(0.5)
+
+
+def test_dark_after_overexposed_fails_on_wrong_rows():
+    rows = swung((0.9, 0.0), (1.2, 0.08), (0.02, 0.0062), (1.23, 0.004), (0.6, 0.0),
+                 (0.03, 0.0011), (1.25, 0.0016), (0.05, 0.0002))
+    with pytest.raises(MeasureError):
+        frame.dark_after_error_pct(rows, [3], 7, [2])        # row 3 is lit
+    with pytest.raises(MeasureError):
+        frame.dark_after_error_pct(rows, [5], 7, [1])        # row 4 is not overexposed
+    with pytest.raises(MeasureError):
+        frame.dark_after_error_pct(rows, [2], 5, [1])        # row 4 is not bright
+    with pytest.raises(MeasureError):
+        frame.dark_after_error_pct(rows, [2], 2, [1])        # reference after an overexposed row
+    with pytest.raises(MeasureError):
+        frame.dark_after_error_pct(rows, [2], 8, [1])
+    with pytest.raises(MeasureError):
+        frame.dark_after_error_pct(rows, [], 7, [1])

@@ -13,6 +13,12 @@ from tsuru.waves import MeasureError, crossings, print_figure, read_table, value
 
 FULL_SCALE = 1.2
 READ_DELAY = 0.35e-6
+
+# At 105 C dark current alone takes an unlit pixel a few hundred millivolts
+# over a frame, so a dark row is one under DARK_SWING. A bright row is one
+# over BRIGHT_SWING.
+DARK_SWING = 0.4
+BRIGHT_SWING = 1.0
 ROWS = 16
 
 
@@ -137,6 +143,29 @@ def neighbour_error_pct(results, overexposed, full_scale=FULL_SCALE):
     return 100.0 * max(abs(results[k]["error"]) for k in neighbours) / full_scale
 
 
+def dark_after_error_pct(results, rows, reference, overexposed, full_scale=FULL_SCALE,
+                         dark=DARK_SWING, bright=BRIGHT_SWING):
+    """Largest |error| of dark rows read right after an overexposed row, in % FS.
+
+    Each error is taken against that of a reference dark row read after a
+    bright row, so the offset that every dark row shares drops out.
+    """
+    if not rows:
+        raise MeasureError("no dark row after an overexposed row")
+    for k in list(rows) + [reference]:
+        if not 1 <= k < len(results):
+            raise MeasureError(f"no row {k} with a row before it")
+        if abs(results[k]["swing"]) > dark:
+            raise MeasureError(f"row {k} is not dark: swing {results[k]['swing'] * 1e3:.1f} mV")
+    for k in rows:
+        if k - 1 not in overexposed:
+            raise MeasureError(f"row {k} does not follow an overexposed row")
+    if reference - 1 in overexposed or results[reference - 1]["swing"] < bright:
+        raise MeasureError(f"reference row {reference} does not follow a bright row")
+    base = results[reference]["error"]
+    return 100.0 * max(abs(results[k]["error"] - base) for k in rows) / full_scale
+
+
 def next_frame_error_pct(next_results, overexposed, full_scale=FULL_SCALE):
     """Largest |error| of the overexposed pixels read in the next frame, in % FS."""
     missing = [k for k in overexposed if k >= len(next_results)]
@@ -200,6 +229,10 @@ def main(argv=None):
     parser.add_argument("--next-rows", type=int, default=0,
                         help="rows of the next frame read after the judged one")
     parser.add_argument("--min-span", type=float, default=0.0, help="least largest swing (V)")
+    parser.add_argument("--dark-after", type=int, nargs="+", default=[],
+                        help="dark rows read right after an overexposed row")
+    parser.add_argument("--dark-reference", type=int, default=None,
+                        help="dark row read after a full-scale row")
     args = parser.parse_args(argv)
     folder = Path(args.folder)
     try:
@@ -217,6 +250,11 @@ def main(argv=None):
             floor = lowest_level(time, senses, args.start)
         if args.next_rows:
             next_frame = next_frame_error_pct(next_results, args.overexposed)
+        if args.dark_after:
+            if args.dark_reference is None:
+                raise MeasureError("dark rows after overexposed ones need a reference row")
+            dark_after = dark_after_error_pct(results, args.dark_after, args.dark_reference,
+                                              args.overexposed)
         levels = reset_levels(time, [senses[r["row"]] for r in judged], judged)
         p_time, p_waves = read_table(folder / "power.txt", 4)
         frame_stop = reads[-1]["reset_at"] + 0.4e-6
@@ -244,6 +282,8 @@ def main(argv=None):
         print_figure("neighbour_err_pct", neighbours)
     if args.next_rows:
         print_figure("next_frame_err_pct", next_frame)
+    if args.dark_after:
+        print_figure("dark_after_overexposed_pct", dark_after)
     print_figure("power_uw", power * 1e6)
     return 0
 
