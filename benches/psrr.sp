@@ -5,6 +5,13 @@ Tsuru supply rejection: 100 kHz ripple against dark, mid and full-scale rows
 
 .param settled=1 tramp=0.1u tinit=0.2u tstart=1.2u tpulse=1 tpulse_len=1u ripple=0 tripple=0 ripple_phase=0 row_ripple=0
 .include benches/rig/column_rig.sp
+
+* With 1 TOhm on every node the settled point of one of the two runs at
+* ff_cold failed gmin and source stepping, and its transient fallback left
+* both sampling capacitors 0.26 V up where the other run had them empty.
+* 100 GOhm, as in the gain bench, gives both points at every corner, and
+* the command fails a run whose point falls back.
+.options rshunt=1e11
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/column_logic"]
 
 * first row's start, the first clock edge after tstart

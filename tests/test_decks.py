@@ -51,3 +51,14 @@ def test_signoff_files_must_be_named(signoff_files, monkeypatch):
     with pytest.raises(MeasureError):
         decks.run_decks({"one": ("divider.sp", {}, "divider.txt")}, signoff_files / "runs",
                         signoff_files, 1)
+
+
+def test_an_operating_point_that_fell_back_fails(signoff_files):
+    fallback = DIVIDER.replace("op\n", "op\necho Note: Transient op started\n")
+    (signoff_files / "fallback.sp").write_text(fallback)
+    cases = {"good": ("divider.sp", {}, "divider.txt"),
+             "fallback": ("fallback.sp", {}, "divider.txt")}
+    with pytest.raises(MeasureError, match="fallback .operating point"):
+        decks.run_decks(cases, signoff_files / "runs", signoff_files, 2)
+    assert not decks.fell_back(signoff_files / "runs" / "good" / "run.log")
+    assert decks.fell_back(signoff_files / "runs" / "fallback" / "run.log")

@@ -241,6 +241,12 @@ def test_main_reads_overexposed_and_next_frame(tmp_path, capsys):
     assert frame.main([str(tmp_path), "--start", str(START), "--init", "3e-6",
                        "--overexposed", "1", "--next-rows", "3"]) == 1
 
+    # dark rows after an overexposed one need their reference row, and must be dark
+    assert frame.main([str(tmp_path), "--start", str(START), "--init", "3e-6",
+                       "--overexposed", "1", "--dark-after", "2"]) == 1
+    assert frame.main([str(tmp_path), "--start", str(START), "--init", "3e-6",
+                       "--overexposed", "1", "--dark-after", "2", "--dark-reference", "4"]) == 1
+
 
 def test_reset_level_extrapolated_to_the_release():
     time = np.linspace(0, 4e-6, 40001)

@@ -11,6 +11,11 @@ from tsuru.waves import MeasureError
 
 PARAM = re.compile(r"(\b[a-z_]+)=(\S+)")
 
+# ngspice's note when gmin and source stepping have failed and the operating
+# point becomes the end of a transient from zero, which leaves floating
+# nodes and latches wherever that transient put them
+FALLBACK = "Transient op started"
+
 
 def case_deck(template, params, root, header, netlist, stdcells):
     """One case's deck: signoff's header and netlist, the template with its
@@ -67,8 +72,15 @@ def run_decks(cases, folder, root, jobs):
         log.close()
         if status != 0 or not result.is_file():
             failed.append(case)
+        elif fell_back(result.parent / "run.log"):
+            failed.append(f"{case} (operating point fell back to a transient)")
         else:
             results[case] = result
     if failed:
         raise MeasureError(f"ngspice failed in {', '.join(failed)}, see their run.log")
     return results
+
+
+def fell_back(log):
+    """True when an ngspice log shows the operating point's transient fallback."""
+    return FALLBACK in Path(log).read_text(errors="replace")

@@ -55,7 +55,7 @@ def ramp_plot(folder, out, start=7.3e-6, rows=10):
 # One row of the frame
 # -----------------------------------------------------------------------------
 
-def row_plot(folder, out, row=2, start=15e-6, file_name="row_waveforms.png"):
+def row_plot(folder, out, row=3, start=15e-6, file_name="row_waveforms.png"):
     time, waves = read_table(folder / "frame.txt", 22)
     shs, shr, outr, outs, col, _ = waves[:6]
     senses = waves[6:]
@@ -186,6 +186,7 @@ def main(argv=None):
         ramp_plot(spec / "ramp" / args.corner, args.out)
         row_plot(spec / "column" / args.corner, args.out)
         row_plot(spec / "column" / args.corner, args.out, row=1, file_name="overexposed_row.png")
+        row_plot(spec / "column" / args.corner, args.out, row=2, file_name="dark_after_overexposed.png")
         settle_plot(spec / "settle" / args.corner, args.out)
         rejection_plot(spec / "psrr" / args.corner, args.out)
         noise_plot(spec / "noise" / f"{args.corner}_temp_105", args.out)
