@@ -4,59 +4,59 @@
 
 `timescale 1ns / 1ps
 
-// Parameter defaults are the block-run fit at tt of a clean-clone CI run
-// (commit 80b6713), written from its fit.svh
+// Parameter defaults are the block-run fit at tt of signoff sim model on
+// commit a70cb4c, written from its fit.svh
 module column_model #(
     parameter real STEP_NS         = 2.0,
 
     // Pixel
     parameter real VRST            = 1.40,
-    parameter real RESET_DROP      = 0.006955329,
+    parameter real RESET_DROP      = 0.006978912,
     parameter real RESET_TAU_NS    = 5.0,
     parameter real SENSE_CAP       = 74.3e-15,
 
     // Reset device with its line low at vab, BLOOM_CURRENT exp(-v / BLOOM_SLOPE)
     // from VRST into a sense node at v
-    parameter real BLOOM_CURRENT   = 5.03046e-09,
-    parameter real BLOOM_SLOPE     = 0.02683202,
+    parameter real BLOOM_CURRENT   = 5.028755e-09,
+    parameter real BLOOM_SLOPE     = 0.02683179,
 
     // Column foot, col = FOOT_0 + FOOT_1 v + FOOT_2 v^2 of the selected sense node
-    parameter real FOOT_0          = -8.644467e-06,
-    parameter real FOOT_1          = 0.9998422,
-    parameter real FOOT_2          = 4.465391e-05,
-    parameter real FOOT_TAU_NS     = 32.25466,
-    parameter real FOOT_RISE       = 5.20493,
-    parameter real FOOT_FALL       = 5.893756,
+    parameter real FOOT_0          = -8.752199e-06,
+    parameter real FOOT_1          = 0.9998424,
+    parameter real FOOT_2          = 4.465928e-05,
+    parameter real FOOT_TAU_NS     = 32.53604,
+    parameter real FOOT_RISE       = 5.204623,
+    parameter real FOOT_FALL       = 5.850013,
     parameter real COL_OPEN        = 1.9,
-    parameter real COL_FLOOR       = -1.438785e-05,
+    parameter real COL_FLOOR       = 0.0233641,
 
     // Anti-eclipse clamp, enabled with the reset channel's switch and held
     // ECLIPSE_HOLD_NS after it opens
-    parameter real ECLIPSE_FLOOR   = 1.278792,
-    parameter real ECLIPSE_HOLD_NS = 81.96985,
+    parameter real ECLIPSE_FLOOR   = 1.27879,
+    parameter real ECLIPSE_HOLD_NS = 81.89872,
 
     // Switch and sampling capacitor
-    parameter real APERTURE_NS     = 1.93514,
-    parameter real SWITCH_TAU_NS   = 6.019724,
+    parameter real APERTURE_NS     = 1.935166,
+    parameter real SWITCH_TAU_NS   = 5.983751,
     parameter real SHARE           = 1.0 / 3.0,
-    parameter real PEDESTAL_0      = -0.00183522,
-    parameter real PEDESTAL_1      = 5.483198e-05,
-    parameter real PEDESTAL_2      = -5.883315e-05,
+    parameter real PEDESTAL_0      = -0.00183238,
+    parameter real PEDESTAL_1      = 5.190142e-05,
+    parameter real PEDESTAL_2      = -5.745353e-05,
 
     // Held-sample error per volt of upward step beyond the knee, which the
     // buffer is still settling from when the switch opens
-    parameter real HOLD_MEMORY     = 2.628475e-05,
-    parameter real MEMORY_KNEE     = 0.885,
-    parameter real FEEDTHROUGH     = -1.103704e-05,
-    parameter real DROOP_0         = -8.049166e-08,
-    parameter real DROOP_1         = -2.531962e-07,
+    parameter real HOLD_MEMORY     = 2.88088e-05,
+    parameter real MEMORY_KNEE     = 0.91,
+    parameter real FEEDTHROUGH     = -1.120281e-05,
+    parameter real DROOP_0         = 4.591422e-08,
+    parameter real DROOP_1         = -3.288703e-06,
 
     // Buffer, out = BUFFER_0 + BUFFER_1 v + BUFFER_2 v^2 of the held sample
-    parameter real BUFFER_0        = -2.314611e-06,
-    parameter real BUFFER_1        = 0.99997,
-    parameter real BUFFER_2        = 1.183621e-05,
-    parameter real BUFFER_TAU_NS   = 29.91323,
-    parameter real BUFFER_SLEW     = 2.239624
+    parameter real BUFFER_0        = -2.636003e-06,
+    parameter real BUFFER_1        = 0.9999708,
+    parameter real BUFFER_2        = 1.144972e-05,
+    parameter real BUFFER_TAU_NS   = 29.49497,
+    parameter real BUFFER_SLEW     = 2.239701
 ) (
     input  logic [15:0] sel_line,
     input  logic [15:0] rst_line,
