@@ -20,14 +20,17 @@ NMOS switches, and two unity-gain buffers drive the next stage. The CDS
 output is OUTR minus OUTS. A 1.2 V sequencer orders the phases, and each
 channel has its own level shifter to AVDD.
 
-Two clamps handle light far past full scale. Between resets a reset line
-rests at vab, a replica of the reset device's threshold that the bias
-makes, so an overexposed sense node is held by its own reset device near
--0.06 V instead of forward-biasing its junctions (anti-blooming). Through
-the reset phase a follower clamp on the column line keeps the reset sample
-from falling more than 0.11 to 0.14 V under VRST, so a pixel that
-discharges before its reset sample still reads full scale instead of black
-(anti-eclipse).
+Light far past full scale is handled in the pixel and on the column line.
+Between resets a reset line rests at vab, a replica of the reset device's
+threshold that the bias makes, so an overexposed sense node is held by its
+own reset device near -0.06 V instead of forward-biasing its junctions
+(anti-blooming). Through the reset phase a follower clamp on the column
+line keeps the reset sample from falling more than 0.11 to 0.14 V under
+VRST, so a pixel that discharges before its reset sample still reads full
+scale instead of black (anti-eclipse). At all other times a second, wider
+follower holds the line no lower than about 22 mV, so the signal sample of
+such a pixel stays inside the buffers' input range and the buffer is not
+left at its rail for the next row.
 
 1.1 Changes from the 0.35 um original
 -------------------------------------
@@ -64,7 +67,7 @@ vrst                          input      reset level, 1.40 V at most
 ibias                         input      bias current, 5 uA into the pin
 vab                           output     anti-blooming level for the reset lines' low rail
 shs, shr                      input      1.2 V sample phases from the sequencer
-outs, outr                    output     held signal and reset levels
+outs, outr                    output     held signal and reset levels, into the next stage's 0.5 pF
 vddl                          supply     1.2 V logic supply
 avdd                          supply     3.0 to 3.6 V analog supply
 gnd                           supply     ground
@@ -106,7 +109,7 @@ gained the vab output.
   the n-well of the input and select devices, and holds its photodiode.
 - sh_channel has clk, its level-shifted phase, which the reset channel
   lends to eclipse_clamp (col clk vrst vbp vbn avdd gnd), a block of its own
-  on the column line.
+  on the column line that also holds the line's signal floor.
 - level_shifter has rail, a supply about 30 mV under AVDD (10 kOhm feed,
   1.2 MOhm bleed, 1 pF) for every stage from the latch on and for the boot
   switch's release inverter, whose avdd port is named rail. Edge coupling
@@ -159,63 +162,68 @@ model's figures in section 4.5, and the same benches on the schematic in
 section 4.6. The gain without mismatch is the model bench's transistor run
 of the gain bench's three rows.
 
-==============================  ==========  ========  ========  ========  ========
-Figure, extracted core          Limit       tt        ss_hot    ss_cold   ff_cold
-==============================  ==========  ========  ========  ========  ========
-frame error (% FS)              3.0         0.321     0.413     0.283     0.270
-full-scale swing (mV)           1200        1228      1229      1230      1226
-5 and 20 x full scale (mV)      1200        1273      1249      1281      1289
-lowest sense node (mV)          -200        -60       -80       -44       -43
-rows next to them (% FS)        1.5         0.321     0.413     0.283     0.270
-same pixels, next frame (% FS)  1.5         0.002     0.008     0.006     0.005
-well under AVDD (mV)            15          9.0       9.2       8.8       9.0
-power (uW)                      400 at tt   317       278       282       365
-power-up (us)                   printed     1.80      1.90      1.88      1.69
-nonlinearity (% FS)             1.0         0.0044    0.0035    0.0051    0.0047
-signal settling (us)            1.0         0.572     0.671     0.497     0.495
-reset settling (us)             1.0         0.664     0.663     0.651     0.649
-gain, no mismatch               0.98-1.01   0.9999    1.0002    0.9998    0.9999
-rejection, worst level (dB)     36          38.78     39.94     40.33     38.47
-rejection, dark rows (dB)       printed     38.78     39.94     40.33     38.47
-rejection, mid-scale (dB)       printed     39.40     40.52     40.97     39.50
-rejection, full scale (dB)      printed     39.08     40.54     41.07     39.91
-noise at 105 C (uV rms)         450         367       352       352       385
-Cs in the noise run (fF)        printed     1004      1105      1105      904
-noise, tracking path (uV)       printed     263       253       253       275
-noise, two buffers (uV)         printed     235       225       225       247
-noise, kT/C of both Cs (uV)     printed     102       97        97        108
-noise, switch share / 2kT/Cs    0.5 to 2    0.674     0.682     0.682     0.666
-switch stress, 1 ns (V)         3.6         3.300     3.023     3.222     3.600
-switch peak (V)                 3.7         3.328     3.042     3.305     3.644
-column loop PM (deg)            45          80.3      79.2      88.6      80.0
-column loop GM (dB)             10          17.7      19.3      15.5      16.4
-buffer loop PM (deg)            45          58.8      60.0      65.1      56.2
-buffer loop GM (dB)             10          33.1      36.1      30.0      30.3
-stage-2 headroom (mV)           0           715       402       327       1045
-reset overshoot (mV)            printed     4.3       4.0       2.9       4.1
-sense-node coupling (%)         1.0         0.25      0.21      0.17      0.34
-VBOOT over 3.0 to 3.6 V (mV)    50          6.5       6.7       6.3       6.3
-==============================  ==========  ========  ========  ========  ========
+====================================  ==========  ========  ========  ========  ========
+Figure, extracted core                Limit       tt        ss_hot    ss_cold   ff_cold
+====================================  ==========  ========  ========  ========  ========
+frame error (% FS)                    3.0         0.329     0.430     0.289     0.275
+largest swing (mV)                    1200        1248      1253      1249      1248
+5 and 20 x full scale (mV)            1200        1256      1233      1264      1272
+lowest sense node (mV)                -200        -60       -80       -44       -43
+dark row right after them (% FS)      0.1         0.0095    0.066     0.0020    0.0007
+rows next to them (% FS)              1.5         0.329     0.430     0.289     0.275
+same pixels, next frame (% FS)        1.5         0.002     0.008     0.006     0.005
+well under AVDD (mV)                  15          9.0       9.1       8.8       9.0
+power (uW)                            400 at tt   321       281       285       370
+power-up (us)                         printed     1.80      1.90      1.88      1.69
+nonlinearity (% FS)                   1.0         0.0044    0.0033    0.0051    0.0047
+signal settling, column falling (us)  1.0         0.575     0.672     0.508     0.500
+reset settling (us)                   1.0         0.664     0.663     0.651     0.649
+gain, no mismatch                     0.98-1.01   0.9999    1.0002    0.9998    0.9999
+rejection, worst level (dB)           36          38.97     40.18     40.32     38.63
+rejection, dark rows (dB)             printed     38.97     40.18     40.32     38.91
+rejection, mid-scale (dB)             printed     40.32     40.76     40.91     38.63
+rejection, full scale (dB)            printed     39.25     40.65     41.13     38.80
+noise at 105 C (uV rms)               450         367       352       352       385
+Cs in the noise run (fF)              printed     1004      1105      1105      904
+noise, tracking path (uV)             printed     262       252       252       274
+noise, two buffers (uV)               printed     235       225       225       247
+noise, kT/C of both Cs (uV)           printed     102       97        97        108
+noise, switch share / 2kT/Cs          0.5 to 2    0.675     0.683     0.683     0.667
+switch stress, 1 ns (V)               3.6         3.300     3.023     3.222     3.600
+switch peak (V)                       3.7         3.328     3.042     3.305     3.644
+column loop PM (deg)                  45          80.3      79.2      88.6      80.0
+column loop GM (dB)                   10          17.7      19.3      15.5      16.4
+buffer loop PM (deg)                  45          58.8      60.0      65.1      56.2
+buffer loop GM (dB)                   10          33.1      36.1      30.0      30.3
+stage-2 headroom (mV)                 0           715       402       327       1045
+reset overshoot (mV)                  printed     4.3       4.0       2.9       4.1
+sense-node coupling (%)               1.0         0.25      0.21      0.17      0.34
+VBOOT over 3.0 to 3.6 V (mV)          50          6.5       6.7       6.3       6.3
+====================================  ==========  ========  ========  ========  ========
 
-Every binding row above is met at every corner. The stretch rows are missed
-for signal settling at tt and ss_hot (0.57 and 0.67 us against 0.5 us), for
-reset settling (0.65 to 0.66 us) and for rejection (38.5 to 40.3 dB against
-46 dB). The dark rows set the rejection figure at every corner. The rows at
-five and twenty times full scale, their neighbours and the next frame are
-described in section 5.2. The switch
-stress at ff_cold is the supply itself (3.5999 V at the IP's AVDD pin,
-after the bench's 1 Ohm feed), so no node is held above AVDD. The noise
-figure is an estimate from .noise plus kT/C, not a transient noise
-run. Its tracking part is taken at the sampling capacitor of the real
-signal channel (level shifter, boot switch, Cs and buffer) tracking pixel 0
-through the column, with the battery's charge set at DC to VBOOT through a
-noiseless 1 GOhm. Its kT/C uses the capacitance of that Cs instance as the
-run evaluates it at the corner and 105 C, and every part is divided by the
-column gain measured in the same run (the buffers' part also by the
-buffer's own gain). The estimate fails when the switch's own CDS-weighted
-share lies outside half to twice 2kT/Cs. It counts the switch's channel
-noise twice (in the tracking path and in kT/C), which overstates it. The switch stress at
-fast transistors, 105 C and 3.0 V, a crossing kept as a row, is 3.000 V.
+Every binding row above is met at every corner. The signal settling in the
+table is that of a column falling by a full scale, the step of the settle
+bench. The stretch rows are missed for signal settling, where a dark row
+after a bright one settles later than the falling step in the table
+(section 5.4), for reset settling (0.65 to 0.66 us) and for rejection (38.6
+to 40.3 dB against 46 dB). The dark rows set the rejection figure at tt,
+ss_hot and ss_cold, and the mid-scale rows at ff_cold, 0.28 dB under its
+dark rows. The rows at five and twenty times full scale, the dark rows read
+right after them, their other neighbours and the next frame are described
+in section 5.2. The switch stress at ff_cold is the supply itself (3.5999 V
+at the IP's AVDD pin, after the bench's 1 Ohm feed), so no node is held
+above AVDD. The noise figure is an estimate from .noise plus kT/C, not a
+transient noise run. Its tracking part is taken at the sampling capacitor
+of the real signal channel (level shifter, boot switch, Cs and buffer)
+tracking pixel 0 through the column, with the battery's charge set at DC to
+VBOOT through a noiseless 1 GOhm. Its kT/C uses the capacitance of that Cs
+instance as the run evaluates it at the corner and 105 C, and every part is
+divided by the column gain measured in the same run (the buffers' part also
+by the buffer's own gain). The estimate fails when the switch's own CDS-
+weighted share lies outside half to twice 2kT/Cs. It counts the switch's
+channel noise twice (in the tracking path and in kT/C), which overstates
+it. The switch stress at fast transistors, 105 C and 3.0 V, a crossing kept
+as a row, is 3.000 V.
 
 The stress figure is the largest voltage across any terminal pair of a
 sample-and-hold device held for 1 ns or more. The peak is the largest
@@ -223,7 +231,7 @@ instantaneous value of the same voltages, judged by a row of the project at
 3.7 V, because an edge on a 3.6 V rail always overshoots it for a moment.
 
 The plots below are drawn by ``make plots`` (tsuru/plots.py) from the tt
-runs of the same sign-off run. The first shows row 2 of the frame, read at
+runs of the same sign-off run. The first shows row 3 of the frame, read at
 full scale, with its two sample instants marked and the next stage's read
 dotted. The second shows the ramp's ten reads against their straight line,
 and the third how the held signal and reset samples approach their final
@@ -255,7 +263,7 @@ Figure                          Limit       tt        ss_hot    ss_cold   ff_col
 ==============================  ==========  ========  ========  ========  ========
 offset sigma (mV)               1.5         0.908     0.983     0.889     0.884
 gain, mean + 3 sigma            1.01        1.0024    1.0029    1.0024    1.0024
-gain, mean - 3 sigma            0.98        0.9971    0.9974    0.9971    0.9971
+gain, mean - 3 sigma            0.98        0.9971    0.9973    0.9971    0.9970
 ==============================  ==========  ========  ========  ========  ========
 
 The offset sigma is 0.88 to 0.98 mV against 0.78 to 0.80 mV on the
@@ -530,7 +538,7 @@ line rests at vab, its reset device feeds it BLOOM_CURRENT exp(-v /
 BLOOM_SLOPE) from VRST, so an overexposed node settles where that current
 equals the light. The foot maps the selected sense node to the column line
 by a quadratic, settles it with one time constant and separate slew limits
-up and down, and clips it at its floor. From SHR closing until
+up and down, and clips it at its signal floor. From SHR closing until
 ECLIPSE_HOLD_NS after it opens, the column's target is held at or above
 ECLIPSE_FLOOR. Each switch tracks the column after an aperture delay and
 leaves a level-dependent pedestal as it opens. An upward step beyond a knee
@@ -540,11 +548,9 @@ each column step and droops. Each buffer maps the held sample by a
 quadratic and follows it with one time constant and a slew limit. The CDS
 output is OUTR minus OUTS. The parameters are listed below, with the fit at
 tt of the CI run of section 6. The model's default parameters in
-model/column_model.sv were written from the tt fit of the clean-clone run of
-commit 80b6713, before the block run took KLU and rshunt (section 6.2). They
-differ from the fit above by under 4 % except DROOP_0..1, which the 1 TOhm
-of rshunt moved from -0.27 to -2.47 uV/us at 0.75 V, the same leakage that
-the column rig's benches carry.
+model/column_model.sv were written from the tt fit of one ``signoff sim``
+run of the model bench on commit a70cb4c, whose block run is that of the
+CI run. They equal the CI run's tt fit above.
 
 ================  ===============================================  =========  ====================
 Parameter         Meaning                                          Unit       tt fit
@@ -555,19 +561,19 @@ BLOOM_SLOPE       its fall per e-fold of the node's rise           V          26
 ECLIPSE_FLOOR     lowest column level while the clamp is enabled   V          1.279
 ECLIPSE_HOLD_NS   clamp enabled past SHR opening                   ns         81.9
 FOOT_0..2         column line against sense node, quadratic        V, 1, 1/V  gain 0.99991
-FOOT_TAU_NS       column settling time constant                    ns         32.2
-FOOT_RISE         column slew up                                   V/us       5.21
-FOOT_FALL         column slew down                                 V/us       5.89
-COL_FLOOR         lowest column level                              V          -15 uV
+FOOT_TAU_NS       column settling time constant                    ns         32.5
+FOOT_RISE         column slew up                                   V/us       5.20
+FOOT_FALL         column slew down                                 V/us       5.85
+COL_FLOOR         lowest column level, the signal floor            V          23.4 mV
 APERTURE_NS       switch opening after its phase                   ns         1.94
-SWITCH_TAU_NS     tracking time constant of switch and Cs          ns         6.02
+SWITCH_TAU_NS     tracking time constant of switch and Cs          ns         5.98
 PEDESTAL_0..2     held minus tracked level at opening, quadratic   V, 1, 1/V  -1.83 mV at 0.75 V
-HOLD_MEMORY       held-sample error per volt of upward step        V/V        26 ppm
-MEMORY_KNEE       upward step at which that error starts           V          0.880
+HOLD_MEMORY       held-sample error per volt of upward step        V/V        29 ppm
+MEMORY_KNEE       upward step at which that error starts           V          0.910
 FEEDTHROUGH       share of a column step reaching the held sample  1          -11 ppm
-DROOP_0..1        held sample drift, linear in its level           V/us       -2.47 uV/us at 0.75 V
+DROOP_0..1        held sample drift, linear in its level           V/us       -2.42 uV/us at 0.75 V
 BUFFER_0..2       output against held sample, quadratic            V, 1, 1/V  gain 0.99999
-BUFFER_TAU_NS     buffer time constant                             ns         30.0
+BUFFER_TAU_NS     buffer time constant                             ns         29.5
 BUFFER_SLEW       buffer slew                                      V/us       2.24
 ================  ===============================================  =========  ====================
 
@@ -604,16 +610,17 @@ Figure                          Limit       tt        ss_hot    ss_cold   ff_col
 ==============================  ==========  ========  ========  ========  ========
 gain, transistors (gain bench)  printed     0.99989   1.00021   0.99983   0.99986
 gain, model, same three rows    printed     0.99988   1.00024   0.99985   0.99989
-gain error (%)                  0.2         0.0007    0.0029    0.0019    0.0025
+gain error (%)                  0.2         0.0013    0.0030    0.0019    0.0029
 gain, model ramp                printed     0.99987   0.99991   0.99985   0.99989
-ramp gain error (%)             printed     0.0021    0.0305    0.0016    0.0027
-ramp nonlinearity (ppm FS)      printed     7.4       93.4      1.1       5.8
-frame error, model (% FS)       printed     0.013     0.021     0.015     0.010
+ramp gain error (%)             printed     0.0027    0.0304    0.0017    0.0030
+ramp nonlinearity (ppm FS)      printed     7.3       92.7      1.0       5.6
+frame error, model (% FS)       printed     0.013     0.021     0.015     0.011
 pedestal at 0.75 V (mV)         4 at tt     -1.83     -1.55     -1.87     -2.11
-held error, 1.25 V step (uV)    printed     9.6       409.0     1.3       -3.2
+held error, 1.25 V step (uV)    printed     9.8       408.9     1.1       -2.8
+signal floor (mV)               printed     23.4      26.0      21.5      21.8
 bloom floor, 20 x FS (mV)       printed     -59.0     -79.4     -43.3     -41.4
 eclipse floor (V)               printed     1.279     1.258     1.285     1.293
-largest fit residual (uV)       printed     23.6      105.8     12.8      10.8
+largest fit residual (uV)       printed     23.5      107.5     12.7      10.8
 ==============================  ==========  ========  ========  ========  ========
 
 The model's ramp, frame and fold-back are model figures. Its ramp gain
@@ -627,12 +634,12 @@ tt on the patched copy.
 Records too long for CI run on the model alone. ``make model-ramp`` runs
 it at its default parameters over 256 exposures from dark to twenty full
 scales of a 40 us frame (doc/model_ramp.log). Inside full scale its 13 reads
-are linear within 0.0001 % FS. Past full scale the output peaks at 1.365 V
-near two full scales, where the reset sample already droops, and then
-settles on the clamp's floor, 1.279 V from about ten full scales to twenty,
-so it never falls back under the 1.2 V full scale. On the transistors the
-rows at five and twenty times full scale read 1.249 to 1.289 V at the four
-corners (section 4).
+are linear within 0.0001 % FS. Past full scale the output peaks at 1.354 V
+at 1.25 full scales, where the reset sample already droops, and then
+settles at the eclipse clamp's floor less the signal floor, 1.256 V from
+about ten full scales to twenty, so it never falls back under the 1.2 V
+full scale. On the transistors the rows at five and twenty times full
+scale read 1.233 to 1.272 V at the four corners (section 4).
 
 4.6 Schematic
 -------------
@@ -667,7 +674,8 @@ sense-node coupling (%)         1.0         0.19      0.15      0.12      0.25
 
 The selection kick moves most between the two (-10.3 mV on the schematic
 against -3.7 mV extracted at tt), and the offset row is judged with the kick
-in it. The column loop has 3 to 4 degrees less phase margin with the
+in it. The signal settling is that of the settle bench's falling full-scale
+step, as in section 4. The column loop has 3 to 4 degrees less phase margin with the
 extracted buses. The other figures move by less than their margin.
 
 4.7 Core extraction against joined leaves
@@ -698,7 +706,8 @@ row supply alone (dB)           40.43       39.89       40.73       40.23
 
 The core's routing costs 0.4 to 0.5 dB of rejection, almost all of it on the
 row-supply path, and moves nonlinearity and settling by less than their
-last printed digit. The row kept 2.3 dB of margin on the core, so the
+last printed digit. The signal settling is again that of the falling
+full-scale step. The row kept 2.3 dB of margin on the core, so the
 layout was not changed for it.
 
 5 Behaviour to note
@@ -731,13 +740,14 @@ percent.
 5.2 Full scale and beyond
 -------------------------
 
-The column bench reads row 2 at full scale and lights rows 1 and 4 at
-twenty and five times the full-scale photocurrent (1.2 V on 74 fF over the
-39.55 us exposure of a frame) until the end of their rows, and it reads on
-into the first five rows of the next frame, where both pixels are dark. The
-full-scale row swings 1.226 to 1.230 V at its samples. The figures below
-come from the CI run of section 6 at the four corners, on the extracted
-core.
+The column bench lights rows 1 and 4 at twenty and five times the
+full-scale photocurrent (1.2 V on 74 fF over the 39.55 us exposure of a
+frame) until the end of their rows. Rows 2 and 5, read right after them,
+are dark, rows 3 and 10 are read at full scale, and row 11 is dark after
+row 10. The bench reads on into the first five rows of the next frame,
+where every pixel is dark. The full-scale rows swing 1.229 to 1.253 V at their
+samples. The figures below come from the CI run of section 6 at the four
+corners, on the extracted core.
 
 Between resets a reset line rests at vab instead of 0 V. vab is the drop
 of a replica of ten reset devices on about 33 nA (bias.sp), so the reset
@@ -748,13 +758,13 @@ n+ diode passes well under 0.1 % of the twenty-fold photocurrent, against
 -0.42 V on a forward-biased photodiode with the line at 0 V. A p+ strip on
 ground stands between the reset device's N+ and the n-well. The reset
 device leaks under 50 pA into a node at 0.15 V, the bottom of the range, and
-the nonlinearity row shows no trace of it. The pixels' well stays 8.8 to
-9.2 mV under AVDD through the frame, its usual leakage drop.
+the nonlinearity row shows no trace of it. The pixels' well stays 8.8 to 9.1 mV
+under AVDD through the frame, its usual leakage drop.
 
 Photocurrent flows between RST falling and the reset sample, so the reset
 sample of a bright pixel is taken from a node that is already falling, and
 at twenty times full scale it falls 0.27 V in those 0.45 us. An
-overexposed pixel's signal sample sits at the column's floor near 0 V, so
+overexposed pixel's signal sample sits at the column's signal floor, so
 without a clamp its CDS output falls back toward black once that droop
 exceeds the margin to full scale, as in any 3T pixel read signal-first. The
 eclipse clamp (eclipse_clamp.sp) is an NMOS follower on the column line,
@@ -762,20 +772,42 @@ enabled from SHR closing until about 80 ns after SHR opens, whose gate is a
 replica of it on VRST at a fifth of its current density. While enabled it
 holds the column line, and so the reset sample, no lower than 0.11 to 0.14 V
 under VRST, and it lets go within the hold so that the loop, which it
-leaves saturated, has recovered before the next row. The overexposed rows
-read 1.249 to 1.289 V, at least full scale, and the rows next to them
-read within 0.41 % FS, the row after the twenty-fold one being the worst.
-Read again in the next frame, dark, the same pixels are within 0.01 % FS.
-While the column sits at VRST the clamp passes about 4 uA of the sink's
-current, which the loop takes from the follower.
+leaves saturated, has recovered before the next row. While the column sits
+at VRST the clamp passes about 4 uA of the sink's current, which the loop
+takes from the follower.
 
-The plot below shows row 1, at twenty times full scale, from the tt run of
-the same CI run (``make plots``): the sense node held near -0.06 V through
-the signal phase, its droop after RST falls, the column line held on the
-clamp's floor at the reset sample, and the loop's recovery after the clamp
-lets go.
+Outside the reset phase the line has a floor of its own. A sense node near
+-0.06 V would take the line to 0 V, where the follower is cut off and the
+sink pulls it down, and the signal buffer, which follows its input only
+down to about 10 mV, would drive its first stage to the rail and recover
+from it late in the next row's signal phase. A second follower in
+eclipse_clamp.sp, 40 um wide with its gate on a replica fed 1 uA, carries
+the sink's triode current at the floor, 21.5 to 26.0 mV over the four
+corners in the model's block run (col_floor_mv), so the held signal of an
+overexposed row stays inside the buffer's range. Well above the floor it
+is off, and the nonlinearity row holds at the bottom of the range.
+
+The overexposed rows read 1.233 to 1.272 V, at least full scale, with their
+signal samples taken on the floor. A dark row read right after an
+overexposed one differs from the dark row 11, read after a full-scale row,
+by 0.066 % FS at ss_hot and by 0.010 % FS or less at the other corners
+(overexposed_dark_settling, 0.1 % FS at the end of the signal phase). The
+rows next to the overexposed ones read within 0.27 to 0.43 % FS, the worst
+being the full-scale row 3, whose light is the frame's strongest and still
+discharges its node between RST falling and the reset sample. Read again in
+the next frame, dark, the same pixels are within 0.01 % FS.
+
+The first plot below shows row 1, at twenty times full scale, from the tt
+run of the same CI run (``make plots``): the sense node held near -0.06 V
+through the signal phase with the column line on its signal floor, the
+node's droop after RST falls, the column line held on the eclipse clamp's
+floor at the reset sample, and the loop's recovery after the clamp lets
+go. The second shows row 2, the dark row after it, whose held signal
+rises from the floor and has settled when SHS opens.
 
 .. image:: overexposed_row.png
+
+.. image:: dark_after_overexposed.png
 
 5.3 Sense node and supply ripple
 --------------------------------
@@ -788,7 +820,10 @@ pixel's previous reset, and the first term moves with the pixel level.
 
 The rejection bench runs once a corner from a settled state, with the
 ripple on AVDD and the row-driver supply together, in phase, and a clean run
-of the same length beside it. After a leading row that is not judged, its
+of the same length beside it. Its deck puts 100 GOhm from every node to
+ground, as the gain bench does, where the settled point of both runs
+converges at every corner, and a run whose point falls back to a transient
+fails (doc/design_failures.rst 9.9). After a leading row that is not judged, its
 15 rows read five groups of a dark, a mid-scale and a full-scale pixel, so
 each level meets the ripple at four sampling phases a quarter period apart.
 Each pixel's previous reset is released 2.2 us into an earlier row, one to
@@ -811,7 +846,8 @@ rows, extracted core, schematic sample-and-hold, with the eclipse clamp's
 replica then fed 2 uA). Over the 60 ns fall that the row drivers must now
 give (section 2) the reset device's channel charge drains back to VRST, and
 the same run on the tree that became commit 37adf7f gave 38.8 dB (held
-0.30 mV, sampling 0.28 mV), as the CI run does at tt.
+0.30 mV, sampling 0.28 mV) with 1 TOhm shunts, against 38.97 dB in the CI
+run of section 6 at tt.
 
 The plot below shows the CDS error of the judged rows at tt, less the
 fitted held term, against the ripple phase at the signal sample, with each
@@ -852,45 +888,52 @@ tsuru.cpu_record`` adds them up per bench, prints each bench's CPU and wall
 time and sets the CPU time against the budgets below, which the CI log
 prints. A budget covers every corner, sample and planted fault.
 
-The run below is ``bash .ci/run`` in a clean clone of commit fd54d01, with
-a copy of the shared folder beside it and an empty HOME, which ended SIGNOFF
-PASS for both configurations in 28 minutes (1,700 s) on 8 cores, with
-12,007 s of user and system time for the whole run. The unit tests (185 s)
-ran beside the sign-off. Wall time per bench is the sum over its runs, each
-of which shared the machine with the others. The budgets are the plan's
-lines, and crosstalk has no bench yet.
+The run below is ``bash .ci/run`` in a clean clone of commit 08656b8, with
+a copy of the shared folder beside it and an empty HOME, which ended
+SIGNOFF PASS for both configurations in 34 minutes (2,035 s) on 8 cores.
+The unit tests (176 s) ran beside the sign-off. Wall time per bench is the
+sum over its runs, each of which shared the machine with the others. The
+budgets are the plan's lines, and crosstalk has no bench yet.
 
 ==============================  ========  ========  ========  =======================
 Bench                           Budget    CPU (s)   Wall (s)  Runs
 ==============================  ========  ========  ========  =======================
-rejection (psrr)                2200      1854      1461      4, two ngspice each
-gain and offset                 2800      4684      4769      80
-model                           1200      1021      937       4, two ngspice each
-column                          1600      1356      1442      4
-ramp, settle, stress            2400      2349      2713      4, 4 and 5
+rejection (psrr)                2200      2493      1984      4, two ngspice each
+gain and offset                 2800      5506      5614      80
+model                           1200      1246      1143      4, two ngspice each
+column                          1600      1547      1619      4
+ramp, settle, stress            2400      2878      3305      4, 4 and 5
 crosstalk                       500       0         0         none yet
-noise, loops, supply, vboot     300       85        147       20
-faults, core, flow, sequencer   1000      358       331       13
-all benches                     12000     11706
+noise, loops, supply, vboot     300       109       193       20
+faults, core, flow, sequencer   1000      389       358       13
+all benches                     12000     14170
 ==============================  ========  ========  ========  =======================
 
-The gain bench outgrows its share by 1,884 s, while the other lines leave
-2,177 s unused (500 s of them crosstalk's), so the whole stays within the
-12,000 s ceiling. Each gain sample took 53 to 71 s of CPU and up to 83
-s of wall time with every core busy. Its settled start saved less than
-planned, because the run needs a leading dark row to fill both sampling
-capacitors (doc/design_failures.rst section 8).
+The benches took 14,170 s, over the 12,000 s ceiling, against 11,706 s in
+the clean-clone run of commit fd54d01 in an earlier session. Little of that
+comes from the design. The rejection, column and gain benches were run at
+tt on this commit and on commit 5e80057, which has neither the column's
+signal floor nor the present column-bench frame, both trees at once with no
+more ngspice runs than cores (``signoff sim`` of psrr and column, and of
+gain with four mismatch samples). They took 413 against 420 s, 295 against
+287 s and 53.7 against 53.0 s a sample, within 3 % of each other, while the
+CI run's gain samples took 69 s each on average. The rest was not traced
+further. The CI run loads the machine with more ngspice runs than cores,
+since each rejection and model run starts two, and the unit tests run
+beside it. The ceiling is missed in this run and is written down as such.
+The gain bench also outgrows its own share, by 2,706 s, as it did before.
 
-Two clean-clone runs were made on the drawn pixel. On commit 80b6713, with
-ngspice's default solver, CI took 31 minutes (1,882 s) and 12,397 s of bench
-CPU, over the ceiling, and the model's block run at ss_cold stopped on its
-operating point (doc/design_failures.rst 9.6), so that run ended SIGNOFF
-FAIL on the two model rows and every other row passed. Commit f18d378 gave
-the transient benches KLU (section 6.2) and the block run rshunt, and the
-run above followed. The drawn pixel's three extra cells (the feedback copy
-and two dummies), its photodiodes in the extraction and the eclipse clamp
-made each transient step about a fifth dearer than on the previous core,
-where the same run took 26 minutes and 9,983 s.
+Two clean-clone runs were made on the drawn pixel before this one. On
+commit 80b6713, with ngspice's default solver, CI took 31 minutes (1,882 s)
+and 12,397 s of bench CPU, over the ceiling, and the model's block run at
+ss_cold stopped on its operating point (doc/design_failures.rst 9.6), so
+that run ended SIGNOFF FAIL on the two model rows and every other row
+passed. Commit f18d378 gave the transient benches KLU (section 6.2) and the
+block run rshunt, and the run on commit fd54d01 followed, in 28 minutes and
+11,706 s of bench CPU. The drawn pixel's three extra cells (the feedback
+copy and two dummies), its photodiodes in the extraction and the eclipse
+clamp made each transient step about a fifth dearer than on the previous
+core, where the same run took 26 minutes and 9,983 s.
 
 6.1 Settled starts and step ceilings
 ------------------------------------

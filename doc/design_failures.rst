@@ -558,3 +558,53 @@ level is now taken 20 ns into the fall (-0.70 to 0.19 mV over the four
 corners in the CI run), and each 10 ns of error in that instant is worth
 about 0.9 mV on the brightest row.
 
+
+9.8 Signal buffer at its rail after an overexposed row
+------------------------------------------------------
+
+A pixel held by its reset device near -0.06 V took the column line to
+0 V through its signal phase, since the follower was cut off and the sink
+pulled the line down, and the signal channel held that level. The buffer
+follows its input only down to about 10 mV (DC sweep of the schematic
+buffer), so under it the first stage drove its output node to the rail.
+In the next row the held sample rose by about 1.35 V, and the buffer first
+had to bring that node back through its Miller capacitor, which took about
+0.25 us at tt. It was still slewing and overshooting when SHS opened, and
+its input device moved the held sample. A dark row read right after an
+overexposed one read 0.29 to 0.39 % FS off at tt, ss_hot and ss_cold
+(column bench on commit b00bfcc, one ``signoff sim`` run a corner),
+against the 0.1 % of the settling requirement. The column bench had read a
+full-scale row and a row at a third of full scale after its overexposed
+rows, so the buffer never had to rise the whole range from its rail, and
+the settle bench judges a falling column.
+
+A clamp on the buffer's first-stage output was tried first, in a scratch
+bench of one channel: an NMOS diode from that node to 0.1 to 0.15 V left 1
+to 5 mV of offset at 105 C through its leakage, and one with its source on
+the fold node was loose enough to leave the recovery as long as before. The
+column line now has a floor instead, in eclipse_clamp.sp: a wide NMOS
+follower whose gate is a replica fed 1 uA carries the sink's triode current
+at 21.5 to 26.0 mV, inside the buffer's range (col_floor_mv of the model's
+block run), and is off well above it. The same dark row now reads within
+0.066 % FS of its reference at every corner, and the overexposed rows read
+1.233 to 1.272 V, their signal samples taken on the floor (CI run of commit
+08656b8).
+
+9.9 Settled point of the rejection bench
+----------------------------------------
+
+With the floor's three devices added, the settled operating point of the
+rejection bench's clean run at ff_cold failed gmin and source stepping and
+fell back to a transient one, which left both sampling capacitors 0.26 V
+up, while the rippled run's point converged with them empty. The fit of the
+difference then failed on its residual. Operating points alone of both runs
+at the four corners were then tried on variants of the netlist. Under KLU
+with 1 TOhm on every node the point failed or converged from one small
+change to the next, and a guess of empty capacitors (a nodeset) only moved
+the failure to the rippled run. Sparse 1.3 found all 24 points of three
+variants, but ran the whole bench 20 to 50 % longer. The deck now sets
+rshunt to 100 GOhm, as the gain bench does, where both points of the design
+converge at every corner (one of 24 points of three variants failed), and
+tsuru/decks.py fails any run of a command bench whose point falls back to a
+transient. The rejection figures moved by 0.25 dB at most against the
+1 TOhm runs that converged.

@@ -380,9 +380,9 @@ schematic, in the clean-clone CI run that section 6 of the datasheet names (comm
 The findings L1 to L4 of the review of the signed-off column, N5 of the
 review of the next phase and R12 of the first review were closed with the
 pixel drawn at its 10 um pitch. Unless a result says otherwise it comes from
-the clean-clone CI run that section 6 of the datasheet names (commit
-fd54d01), on the drawn core's extraction with the sample-and-hold as its
-schematic.
+the clean-clone CI run of commit fd54d01, on the drawn core's extraction
+with the sample-and-hold as its schematic. F4 and F5 were found on the
+drawn pixel afterwards, and F4's result names its own run.
 
 .. list-table::
    :header-rows: 1
@@ -430,3 +430,15 @@ schematic.
      - anti-eclipse: a follower clamp on the column line, enabled from SHR closing until 80 ns after it opens, holds the reset sample no lower than 0.11 to 0.14 V under VRST; the model follows both clamps; while the clamp held until the next SHS, the row after a clamped one read 11.8 mV off (design failures 9.3)
      - column bench rows (overexposed_output); model ramp to twenty full scales (make model-ramp, doc/model_ramp.log)
      - 1.249 to 1.289 V at five and twenty times full scale on the transistors; the model at its default parameters reads at least full scale from 1.1 to 20 full scales (doc/model_ramp.log)
+   * - F4
+     - serious
+     - a dark row after an overexposed one read up to 0.39 % FS off, its buffer starting at the rail
+     - 22 mV column-line floor (design failures 9.8)
+     - column bench, overexposed_dark_settling
+     - 0.066 % FS at worst (ss_hot), CI run of 08656b8
+   * - F5
+     - minor
+     - signal settling stated for a falling column only, no load for OUTS and OUTR
+     - falling step named, stretch claim withdrawn, 0.5 pF in the ports table
+     - datasheet sections 2 and 4
+     - documents only
