@@ -888,42 +888,45 @@ tsuru.cpu_record`` adds them up per bench, prints each bench's CPU and wall
 time and sets the CPU time against the budgets below, which the CI log
 prints. A budget covers every corner, sample and planted fault.
 
-The run below is ``bash .ci/run`` in a clean clone of commit 08656b8, with
-a copy of the shared folder beside it and an empty HOME, which ended
-SIGNOFF PASS for both configurations in 34 minutes (2,035 s) on 8 cores.
-The unit tests (176 s) ran beside the sign-off. Wall time per bench is the
-sum over its runs, each of which shared the machine with the others. The
-budgets are the plan's lines, and crosstalk has no bench yet.
+Two runs of ``bash .ci/run`` were made in clean clones of this design, each
+with a copy of the shared folder beside it and an empty HOME: on commit
+08656b8, whose figures sections 4 and 5 quote, and on commit 8539877, which
+changed only documents and plots. Both ended SIGNOFF PASS for both
+configurations, and every figure of their two reports is equal. On 8 cores
+the first took 34 minutes (2,035 s) and 14,170 s of bench CPU, the second
+30 minutes (1,797 s) and 12,211 s. The table lists the second. The unit
+tests (153 s) ran beside the sign-off. Wall time per bench is the sum over
+its runs, each of which shared the machine with the others. The budgets are
+the plan's lines, and crosstalk has no bench yet.
 
 ==============================  ========  ========  ========  =======================
 Bench                           Budget    CPU (s)   Wall (s)  Runs
 ==============================  ========  ========  ========  =======================
-rejection (psrr)                2200      2493      1984      4, two ngspice each
-gain and offset                 2800      5506      5614      80
-model                           1200      1246      1143      4, two ngspice each
-column                          1600      1547      1619      4
-ramp, settle, stress            2400      2878      3305      4, 4 and 5
+rejection (psrr)                2200      2092      1608      4, two ngspice each
+gain and offset                 2800      4807      4952      80
+model                           1200      1139      1013      4, two ngspice each
+column                          1600      1310      1374      4
+ramp, settle, stress            2400      2363      2741      4, 4 and 5
 crosstalk                       500       0         0         none yet
-noise, loops, supply, vboot     300       109       193       20
-faults, core, flow, sequencer   1000      389       358       13
-all benches                     12000     14170
+noise, loops, supply, vboot     300       87        149       20
+faults, core, flow, sequencer   1000      413       387       13
+all benches                     12000     12211
 ==============================  ========  ========  ========  =======================
 
-The benches took 14,170 s, over the 12,000 s ceiling, against 11,706 s in
-the clean-clone run of commit fd54d01 in an earlier session. Little of that
-comes from the design. The rejection, column and gain benches were run at
-tt on this commit and on commit 5e80057, which has neither the column's
-signal floor nor the present column-bench frame, both trees at once with no
-more ngspice runs than cores (``signoff sim`` of psrr and column, and of
-gain with four mismatch samples). They took 413 against 420 s, 295 against
-287 s and 53.7 against 53.0 s a sample, within 3 % of each other, while the
-CI run's gain samples took 69 s each on average. The rest was not traced
-further. The CI run loads the machine with more ngspice runs than cores,
-since each rejection and model run starts two, and the unit tests run
-beside it. The ceiling is missed in this run and is written down as such.
-The gain bench also outgrows its own share, by 2,706 s, as it did before.
+The benches took 12,211 s, 211 s over the 12,000 s ceiling, against
+11,706 s in the clean-clone run of commit fd54d01 in an earlier session,
+and the same code took 14,170 s in the first run, so the machine's load
+moves the record by more than the design does. The rejection, column and
+gain benches were run at tt on this design's code (commit 08656b8) and on
+commit 5e80057, which has neither the column's signal floor nor the present
+column-bench frame, both trees at once with no more ngspice runs than cores
+(``signoff sim`` of psrr and column, and of gain with four mismatch
+samples). They took 413 against 420 s, 295 against 287 s and 53.7 against
+53.0 s a sample, within 3 % of each other. The gain bench outgrows its own
+share by 2,007 s, as it did before, and the whole is over the ceiling in
+both runs, which is written down here as missed.
 
-Two clean-clone runs were made on the drawn pixel before this one. On
+Two clean-clone runs were made on the drawn pixel before these. On
 commit 80b6713, with ngspice's default solver, CI took 31 minutes (1,882 s)
 and 12,397 s of bench CPU, over the ceiling, and the model's block run at
 ss_cold stopped on its operating point (doc/design_failures.rst 9.6), so
