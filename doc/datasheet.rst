@@ -779,7 +779,8 @@ takes from the follower.
 Outside the reset phase the line has a floor of its own. A sense node near
 -0.06 V would take the line to 0 V, where the follower is cut off and the
 sink pulls it down, and the signal buffer, which follows its input only
-down to about 10 mV, would drive its first stage to the rail and recover
+down to about 10 mV (a DC sweep of the schematic buffer alone, outside the
+project's benches), would drive its first stage to the rail and recover
 from it late in the next row's signal phase. A second follower in
 eclipse_clamp.sp, 40 um wide with its gate on a replica fed 1 uA, carries
 the sink's triode current at the floor, 21.5 to 26.0 mV over the four

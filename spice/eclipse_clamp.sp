@@ -42,9 +42,9 @@ XMclamp avdd   gate   col    gnd  sg13_hv_nmos w=8u   l=1u   as=3.2p  ad=3.2p  p
 * A pixel held by its reset device near -0.06 V would take the column line
 * and the held signal sample to 0 V, where the buffer cannot follow and its
 * first stage runs to the rail. Its recovery then lasts into the next row's
-* signal phase. This follower holds the line near 20 mV, inside the
+* signal phase. This follower holds the line near 22 mV, inside the
 * buffer's range, by carrying the sink's triode current there.
-XMlr    low    low    gnd    gnd  sg13_hv_nmos w=6u   l=2u   as=2.4p  ad=2.4p  ps=12.8u pd=12.8u ; a fifth of the follower's width
+XMlr    low    low    gnd    gnd  sg13_hv_nmos w=6u   l=2u   as=2.4p  ad=2.4p  ps=12.8u pd=12.8u ; denser than the follower, so the floor sits above ground
 XMls    low    vbp    avdd   avdd sg13_hv_pmos w=2u   l=2u   as=0.8p  ad=0.8p  ps=4.8u pd=4.8u ; 1 uA, half the vbp unit
 XMlow   avdd   low    col    gnd  sg13_hv_nmos w=40u  l=2u   as=16p   ad=16p   ps=80.8u pd=80.8u ; 5 uA at its floor, 0.2 uA at 0.15 V and 105 C
 

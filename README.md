@@ -75,13 +75,14 @@ budget, the layout and the model.
 | Drawn cells: pixel, 16 by 3 pixel array, foot, bias, core | DRC clean, LVS matched | clean, matched | drawn layout | yes |
 
 The pixel is 10 by 10 um with a 28.4 um2 photodiode, a fill factor of
-28.4 % against the 30 % of the 0.35 um original's 7 um pixel. The stretch rows
-are missed for signal settling, where a dark row after a bright one settles
-later than the falling step in the table, for reset settling (0.66 us) and
-for rejection (38.6 dB against 46 dB). The reset lines must fall in 60 to
-70 ns and rest at the column's vab output, and the next stage's load is
-given in datasheet section 2. The signoff/pending list is empty. CI's CPU
-per bench and the comparisons behind the benches' solver, starts and step
+28.4 % against the 30 % of the 0.35 um original's 7 um pixel. The stretch
+rows are missed for signal settling, where a dark row after a bright one
+settles later than the falling step in the table, for reset settling
+(0.66 us) and for rejection (38.6 dB against 46 dB). The reset lines must fall in
+60 to 70 ns and rest at the column's vab output, and the next stage's load
+is given in datasheet section 2. The signoff/pending list holds one item,
+the plan's CPU ceiling, missed by the benches as a whole. CI's CPU per
+bench and the comparisons behind the benches' solver, starts and step
 ceilings are in section 6 of the datasheet.
 
 An open item, with its reason, goes into `signoff/pending`, which CI
